@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Stage bench figures from the table that benches/stage.sp writes."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from palpump.residue import cm_shift_pct, fit_residue, parasitic_ratios, pump_factor  # noqa: E402
+from palpump.waveform import (  # noqa: E402
+    MeasurementError,
+    column,
+    crossings,
+    load_table,
+    value_at,
+)
+
+C_NOMINAL_FF = 200.0
+CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+SWEEP = range(9, 73)
+CM_REFERENCE, CM_RAISED, CM_LOWERED = 74, 76, 78
+MEMORY_HELD, MEMORY_AFTER_HIGH, MEMORY_AFTER_LOW = 81, 83, 85
+CAL_CYCLES = (86, 87)
+CYCLES = 89
+EARLY = 20e-12
+
+
+def measure(table):
+    time = column(table, "time")
+    vdd = float(np.median(column(table, "vdd")))
+    half = vdd / 2
+    p1e, p2e, p2 = (column(table, name) for name in ("p1e", "p2e", "p2"))
+
+    # each sampling instant (P2E falling) is labelled by the schedule's cycle counter, and pairs with the
+    # next input-switch opening (P2 falling) and the next end of amplify (P1E falling)
+    sample_edges = crossings(time, p2e, half, -1)
+    opening_edges = crossings(time, p2, half, -1)
+    amplify_edges = crossings(time, p1e, half, -1)
+    sampled, opened, amplified = (np.full(CYCLES, np.nan) for _ in range(3))
+    for edge in sample_edges:
+        later_opening = opening_edges[opening_edges > edge]
+        later_amplify = amplify_edges[amplify_edges > edge]
+        if not len(later_opening) or not len(later_amplify):
+            continue
+        label = int(round(float(value_at(time, column(table, "cycle"), edge))))
+        if not 0 <= label < CYCLES:
+            continue
+        if not np.isnan(sampled[label]):
+            raise MeasurementError(f"cycle {label} has two sampling edges")
+        sampled[label], opened[label], amplified[label] = edge, later_opening[0], later_amplify[0]
+
+    def at(name, instants):
+        return value_at(time, column(table, name), instants - EARLY)
+
+    cycles = np.array(list(SWEEP))
+    needed = np.concatenate([cycles, [CM_REFERENCE, CM_RAISED, CM_LOWERED, MEMORY_HELD, MEMORY_AFTER_HIGH,
+                                      MEMORY_AFTER_LOW], CAL_CYCLES])
+    if np.any(np.isnan(sampled[needed])) or np.any(np.isnan(amplified[needed])) or np.any(np.isnan(opened[cycles])):
+        raise MeasurementError("a cycle lacks its sampling or amplify edge")
+
+    vin = at("inp", sampled) - at("inn", sampled)
+    residue = at("outp", amplified) - at("outn", amplified)
+    decision = (at("dp", amplified) > half).astype(int) - (at("dn", amplified) > half).astype(int)
+    a_diff = at("xdut.xhalfp.a", amplified) - at("xdut.xhalfn.a", amplified)
+
+    gain, offset, weight, deviation = fit_residue(vin[cycles], residue[cycles], decision[cycles])
+    gain_at_a, _, _, _ = fit_residue(vin[cycles], a_diff[cycles], decision[cycles])
+    follower_gain = np.polyfit(a_diff[cycles], residue[cycles], 1)[0]
+
+    common = (at("outp", amplified) + at("outn", amplified)) / 2
+    cm_shift = cm_shift_pct(common[CM_REFERENCE], common[CM_RAISED], common[CM_LOWERED])
+
+    memory = max(abs(residue[MEMORY_AFTER_HIGH] - residue[MEMORY_HELD]),
+                 abs(residue[MEMORY_AFTER_LOW] - residue[MEMORY_HELD]))
+    cal_leak = max(abs(at("xdut.xhalfp.a", sampled[c]) - at("xdut.xhalfn.a", sampled[c])) for c in CAL_CYCLES)
+
+    ratios = []
+    for side in ("p", "n"):
+        node = f"xdut.xhalf{side}."
+        before = {k: at(node + k, opened[cycles]) for k in "abxy"}
+        after = {k: at(node + k, amplified[cycles]) for k in "abx"}
+        ratios.append((before, after))
+    merged_before = {k: np.concatenate([r[0][k] for r in ratios]) for k in "abxy"}
+    merged_after = {k: np.concatenate([r[1][k] for r in ratios]) for k in "abx"}
+    cp_ratio, cx_ratio = parasitic_ratios(merged_before, merged_after)
+    scale = CAP_SCALE.get(os.environ.get("SIGNOFF_CAP", "typ"), 1.0)
+
+    tails = np.concatenate([at("xdut.xhalfp.tail", amplified[cycles]), at("xdut.xhalfn.tail", amplified[cycles])])
+    outputs = np.concatenate([at("outp", amplified[cycles]), at("outn", amplified[cycles])])
+    a_nodes = np.concatenate([at("xdut.xhalfp.a", amplified[cycles]), at("xdut.xhalfn.a", amplified[cycles])])
+    joined = np.concatenate([at("xdut.xhalfp.x", amplified[cycles]), at("xdut.xhalfn.x", amplified[cycles])])
+    input_cm = float(np.mean((at("inp", sampled[cycles]) + at("inn", sampled[cycles])) / 2))
+
+    return {
+        "gain": gain,
+        "residue_dev_pct": deviation,
+        "cm_shift_pct": cm_shift,
+        "offset_mv": 1e3 * offset,
+        "dac_weight_v": weight,
+        "u": pump_factor(gain_at_a),
+        "u_from_caps": (1 + cp_ratio) * (2 + cx_ratio),
+        "cp_ff": cp_ratio * C_NOMINAL_FF * scale,
+        "cx_ff": cx_ratio * C_NOMINAL_FF * scale,
+        "a_sf": follower_gain,
+        "a_mean_v": float(np.mean(a_nodes)),
+        "a_min_v": float(np.min(a_nodes)),
+        "a_max_v": float(np.max(a_nodes)),
+        "xy_min_v": float(np.min(joined)),
+        "out_top_v": float(np.max(outputs)),
+        "out_mean_v": float(np.mean(outputs)),
+        "input_cm_v": input_cm,
+        "cs_headroom_v": float(np.min(vdd - tails)),
+        "memory_mv": 1e3 * memory,
+        "cal_input_mv": 1e3 * cal_leak,
+        "decisions_plus": int(np.sum(decision[cycles] == 1)),
+        "decisions_minus": int(np.sum(decision[cycles] == -1)),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(load_table(os.path.join(folder, "stage.txt")))
+    except MeasurementError as error:
+        print(f"stage_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

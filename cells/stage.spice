@@ -1,0 +1,118 @@
+.subckt stage inp inn outp outn dp dn ps psb pse pseb rs rsb pa pab cal fdp fdn vrp vcmd vrn vcmx vbp vbc vdd vss
+
+* HALVES
+* The positive half samples inp on A and inn on B, the negative half the reverse,
+* so the input is bridged across each series pair and its common mode cancels.
+xhalfp inp inn outp force_minus force_zero force_plus sample_in sample_in_b sample_cal sample_cal_b
++ pse pseb rsb pa pab vrp vcmd vrn vcmx vbp vdd vss stage_half
+xhalfn inn inp outn force_plus force_zero force_minus sample_in sample_in_b sample_cal sample_cal_b
++ pse pseb rsb pa pab vrp vcmd vrn vcmx vbp vdd vss stage_half
+
+* COMPARATORS
+* They fire when the sample phase ends, 0.3 ns after S1 and S2 have fixed the charge on X, so their
+* kickback, which depends on the decision, reaches A only through Cp. They reset during their own
+* sample phase and hold the decision through amplify.
+xcomphi inp inn high_q high_qb psb ps vbc vdd vss comparator wp=1.1u wn=3.9u   ; +75 mV
+xcomplo inp inn low_q low_qb psb ps vbc vdd vss comparator wp=3.9u wn=1.1u   ; -75 mV
+
+* SAMPLE SWITCH CONTROL
+* S3 and S4 close after the reset pulse and only with CAL low, so SCAL never fights the previous follower.
+xinvcal cal cal_b vdd vss stage_inv
+xnorin psb rs cal sample_in vdd vss stage_nor3
+xinvin sample_in sample_in_b vdd vss stage_inv wn=1u wp=2u
+xnorcal psb rs cal_b sample_cal vdd vss stage_nor3
+xinvcal2 sample_cal sample_cal_b vdd vss stage_inv wn=1u wp=2u
+
+* DECISION AND CALIBRATION OVERRIDE
+* CAL hands the DAC and the latch the forced code in place of the comparators.
+xmuxpc fdp force_plus cal cal_b vdd vss stage_tg wn=0.5u wp=1u
+xmuxpq high_q force_plus cal_b cal vdd vss stage_tg wn=0.5u wp=1u
+xmuxmc fdn force_minus cal cal_b vdd vss stage_tg wn=0.5u wp=1u
+xmuxmq low_qb force_minus cal_b cal vdd vss stage_tg wn=0.5u wp=1u
+
+* DAC DECODE
+* Before the comparator resolves both decisions read low, so B starts at VCMD and moves once.
+xnorz force_plus force_minus force_zero vdd vss stage_nor2
+
+* DECISION LATCH
+* Transparent while the stage amplifies, held through the next sample phase while the comparators reset.
+xlatchp force_plus dp dp_b pa pab vdd vss dlatch
+xlatchn force_minus dn dn_b pa pab vdd vss dlatch
+.ends stage
+
+.subckt stage_half ina inb out sel_up sel_mid sel_dn gin gin_b gcal gcal_b pse pseb rsb pa pab vrp vcmd vrn vcmx vbp vdd vss
+
+* CAPACITORS
+* Top plates on A and Y, so the bottom plate's substrate load lands on X and on the driven node B.
+xc1 a x cap_cmim w=11.5u l=11.5u                       ; 200 fF
+xc2 y b cap_cmim w=11.5u l=11.5u                       ; 200 fF
+xcwa a vss cparasitic c=1.5f                            ; A wiring, kept short
+xcwx x vss cparasitic c=1.5f
+xcwy y vss cparasitic c=1.5f
+xcbx x vss cparasitic c=2f                              ; bottom plate of C1 to substrate
+xcby b vss cparasitic c=2f                              ; bottom plate of C2 to substrate
+
+* RESET SR
+* Lifts A and B above every input, so the previous follower only has to pull down.
+xsra a rsb vdd vdd sg13_lv_pmos w=1u l=0.2u
+xsrb b rsb vdd vdd sg13_lv_pmos w=1u l=0.2u
+
+* S1 S2 TO VCMX
+xs1 x vcmx pse pseb vdd vss stage_tg wn=0.5u wp=3u         ; charge of C1 flows here while sampling
+xs2 y vcmx pse pseb vdd vss stage_tg wn=0.5u wp=3u
+
+* S3 S4 INPUT
+xs3 a ina gin gin_b vdd vss stage_tg wn=1u wp=3u       ; A is on the gain path, so kept small
+xs4 b inb gin gin_b vdd vss stage_tg wn=2u wp=4u
+
+* SCAL
+xscala a vcmx gcal gcal_b vdd vss stage_tg wn=0.5u wp=1u      ; settles A from VDD within the sample phase
+xscalb b vcmx gcal gcal_b vdd vss stage_tg wn=1u wp=2u
+
+* S0 JOIN
+xs0 x y pa pab vdd vss stage_tg wn=1u wp=0.3u          ; X and Y sit at 0.1 to 0.5 V, where the NMOS conducts
+
+* S5 DAC
+* The amplify device in series makes each branch an AND of the phase and the code.
+xs5a b pa dac vss sg13_lv_nmos w=2u l=0.13u
+xs5u dac sel_up vrp vss sg13_lv_nmos w=2u l=0.13u
+xs5m dac sel_mid vcmd vss sg13_lv_nmos w=2u l=0.13u
+xs5d dac sel_dn vrn vss sg13_lv_nmos w=2u l=0.13u
+xcwd dac vss cparasitic c=1f
+
+* S7 SOURCE TO GATE
+* Ties the off follower's source and well to its gate, so its overlap charge forgets the last residue.
+xs7 out a pse pseb vdd vss stage_tg wn=0.5u wp=0.5u
+
+* FOLLOWER
+xcs tail vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4      ; 30 uA at low Vov, headroom at the output top
+xs6 out pab tail vdd sg13_lv_pmos w=16u l=0.13u ng=4     ; in series, so VBP does not see the switching
+xsf vss a out out sg13_lv_pmos w=8u l=0.25u ng=2         ; well tied to source, no body effect
+xcwo out vss cparasitic c=10f                             ; route to the next stage and its comparators
+.ends stage_half
+
+.subckt stage_tg a b en enb vdd vss wn=1u wp=1u
+xn a en b vss sg13_lv_nmos w={wn} l=0.13u
+xp a enb b vdd sg13_lv_pmos w={wp} l=0.13u
+.ends stage_tg
+
+.subckt stage_inv in out vdd vss wn=0.5u wp=1u
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u
+xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends stage_inv
+
+.subckt stage_nor2 a b out vdd vss
+xna out a vss vss sg13_lv_nmos w=1u l=0.13u
+xnb out b vss vss sg13_lv_nmos w=1u l=0.13u
+xpa mid a vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpb out b mid vdd sg13_lv_pmos w=3u l=0.13u
+.ends stage_nor2
+
+.subckt stage_nor3 a b c out vdd vss
+xna out a vss vss sg13_lv_nmos w=1u l=0.13u
+xnb out b vss vss sg13_lv_nmos w=1u l=0.13u
+xnc out c vss vss sg13_lv_nmos w=1u l=0.13u
+xpa mid1 a vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpb mid2 b mid1 vdd sg13_lv_pmos w=4u l=0.13u
+xpc out c mid2 vdd sg13_lv_pmos w=4u l=0.13u
+.ends stage_nor3

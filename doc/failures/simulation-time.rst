@@ -1,0 +1,19 @@
+Converter runs take three times the planned time
+================================================
+
+The plan budgeted 15 us per device and time point, 20 minutes for a converter run and 60 minutes as
+the bench's limit. The first whole-converter run at tt (1719 MOS, gear integration, default
+tolerances) advanced about 1 ns of simulated time per second, would have needed close to an hour, and
+stopped at 1.36 us with "timestep too small" at node vrp.
+
+The cost is in Newton iterations: about four per time point, at about 25 us per MOS each. We cut the
+core to 1515 MOS (stage logic rewritten around transmission-gate selection and series DAC switches),
+start from zero with the bias lines preset instead of solving an operating point, and use the
+trapezoidal rule. Looser charge and voltage tolerances halved the run time again, but in a comparison
+with a tight-tolerance run they moved stage outputs by about 2 mV, which the converter cannot afford,
+so both benches keep the default tolerances.
+
+A converter run now takes about 50 minutes at 40 MS/s on an unloaded core and somewhat more at
+10 MS/s. The bench's limit is set to 90 minutes from these runs. CI's wall time follows from eight such
+runs sharing eight cores with the 26 stage runs and 10 noise runs, so a whole CI run takes well over an
+hour, against the plan's aim of 45 minutes.
