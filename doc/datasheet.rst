@@ -114,10 +114,10 @@ Results
      - 0.24 mW
      - at most 0.8 mW
    * - Stage gain, every corner
-     - 1.688 to 1.769 at 40 MS/s, 1.804 to 1.815 at 10 MS/s
+     - 1.688 to 1.769 at 40 MS/s, 1.782 to 1.815 at 10 MS/s
      - 1.70 to 1.95
    * - Residue deviation, every corner
-     - 0.109% to 0.691% at 40 MS/s, 0.014% to 0.326% at 10 MS/s
+     - 0.109% to 0.691% at 40 MS/s, 0.014% to 0.617% at 10 MS/s
      - at most 0.2% FS
    * - Output common-mode shift
      - 12.7% to 15.8%

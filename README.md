@@ -24,11 +24,11 @@ All figures come from the schematic (transistors with estimated wire loads, no l
 | Power, tt, 40 MS/s | 0.85 mW | at most 2.4 mW | converter bench (VDD times its mean current, plus IREF times VDD) |
 | Power, tt, 10 MS/s | 0.24 mW | at most 0.8 mW | converter bench |
 | Stage gain, 40 MS/s | 1.688 (ss_cold) to 1.769 (ff_hot), not met at ss_cold and ss_hot | 1.70 to 1.95 | stage bench, schematic, `signoff sim` of 2026-12-19 |
-| Stage gain, 10 MS/s | 1.804 to 1.815 | 1.70 to 1.95 | stage bench, same run |
+| Stage gain, 10 MS/s | 1.782 (ss_cold) to 1.815 | 1.70 to 1.95 | stage bench, same run (ss_cold: a separate run of the same deck, the `signoff sim` run timed out there on a loaded machine) |
 | Stage gain, tt, 8 mismatch samples a mode | 1.737 to 1.821 | 1.70 to 1.95 | stage bench, same run |
 | Residue deviation, 40 MS/s | 0.109% (ff_hot) to 0.691% (ss_hot), not met at tt and the slow corners | at most 0.2% FS | stage bench, same run |
-| Residue deviation, 10 MS/s | 0.014% (ff_hot) to 0.326% (ss_hot) | at most 0.2% FS | stage bench, same run |
-| Output common-mode shift | 12.7% to 15.8%, both modes, every corner | at most 20% | stage bench, same run |
+| Residue deviation, 10 MS/s | 0.014% (ff_hot) to 0.617% (ss_cold), not met at the slow corners | at most 0.2% FS | stage bench, same run (ss_cold as above) |
+| Output common-mode shift | 12.7% to 15.8%, both modes, every corner | at most 20% | stage bench, same run (ss_cold at 10 MS/s as above) |
 | Input-referred noise at 85 C | 0.167 to 0.180 LSB rms, both modes, every corner | at most 0.3 LSB rms | noise bench, estimate from .noise plus kT/C, schematic, same day |
 
 The converter at the other corners and under mismatch is run by CI only; stage memory, headroom and the parasitics are in the design review table.
