@@ -107,6 +107,9 @@ Results
    * - Calibrated SNDR, tt, 10 MS/s
      - 46.7 dB (33.7 dB uncalibrated)
      - at least 44 dB
+   * - Calibrated SNDR, other corners, 40 MS/s
+     - 39.9 dB (ss_cold), 41.6 dB (ss_hot), 45.8 dB (ff_hot), 48.2 dB (ff_cold)
+     - at least 44 dB
    * - Power, tt, 40 MS/s
      - 0.85 mW
      - at most 2.4 mW
@@ -126,7 +129,8 @@ Results
      - 0.167 to 0.180 LSB rms
      - at most 0.3 LSB rms
 
-The converter figures come from converter bench runs at tt, the stage figures from a `signoff sim` of
+The converter figures at tt come from converter bench runs on the schematic, those at the other
+corners from the CI run of 2026-12-19, the stage figures from a `signoff sim` of
 the stage bench over every corner, and the noise from the noise bench (an estimate from .noise plus
 kT/C), all on the schematic on 2026-12-19. At 40 MS/s the reference inputs sink 4.3 uA (VRP),
 12.5 uA (VCMD) and 7.1 uA (VRN) on average, because the reset lifts node B to VDD before the DAC

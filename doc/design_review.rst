@@ -44,7 +44,7 @@ wire loads) unless a row says otherwise, and name the run that made them.
      - Converter runs exceed the time-out, CI over its target.
      - binding rows by time-out
      - minutes = 60 on the converter bench, two mismatch samples, a solver set-up chosen for speed.
-     - Timed converter runs at tt on the final netlist: about 43 CPU minutes at 40 MS/s and 59 at 10 MS/s, three times the plan's estimate. The bench limit is 90 minutes (design failure note on simulation time). CI's wall time is recorded with each run.
+     - Timed converter runs at tt on the final netlist: about 43 CPU minutes at 40 MS/s and 59 at 10 MS/s, three times the plan's estimate. The bench limit is 90 minutes (design failure note on simulation time). The CI run of 2026-12-19 took 74 minutes on eight cores.
    * - DR7
      - The SHA hold node leaks at ff_hot.
      - function at 10 MS/s

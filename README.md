@@ -31,7 +31,7 @@ All figures come from the schematic (transistors with estimated wire loads, no l
 | Output common-mode shift | 12.7% to 15.8%, both modes, every corner | at most 20% | stage bench, same run (ss_cold at 10 MS/s as above) |
 | Input-referred noise at 85 C | 0.167 to 0.180 LSB rms, both modes, every corner | at most 0.3 LSB rms | noise bench, estimate from .noise plus kT/C, schematic, same day |
 
-The converter at the other corners and under mismatch is run by CI only; stage memory, headroom and the parasitics are in the design review table.
+The converter at the other corners, 40 MS/s, from the CI run of 2026-12-19 (schematic): 48.2 dB at ff_cold, 45.8 dB at ff_hot, 41.6 dB at ss_hot and 39.9 dB at ss_cold, so the row at every corner is not met at the slow corners; power there is 0.74 to 0.99 mW. Under mismatch at tt, sample 2 gives 47.5 dB and sample 1 stopped with "timestep too small" and gave no figure, so that row is open. Stage memory, headroom and the parasitics are in the design review table.
 
 The datasheet (`doc/datasheet.rst`) has the ports, the timing table and the plots. The design review table and the design failure notes are in `doc/`.
 
