@@ -4,27 +4,45 @@ CONFIG := signoff/palpump.toml
 CORNER ?= tt
 MODE ?= 1
 
-.PHONY: convert test pytest signoff stage noise corners clean
+.PHONY: convert test pytest layout signoff stage sha noise corners crossings clean
 
 # one tone through the whole core at one corner and mode, with its figures
 convert:
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --samples 0 --at mode=$(MODE)
 
 # the README's test command, as CI runs it
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	python3 -m pytest -q
 
-signoff:
+# the drawn stage, from its script
+layout: build/stage.gds
+
+build/stage.gds: layout/stage.py
+	mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage.py
+
+# every configuration, each with its own verdict; the drawn stage runs beside the core on two cores,
+# and the target fails if either verdict fails
+signoff: layout
 	cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	$(SIGNOFF) run -j 2 signoff/stage.toml > build/signoff-stage.log 2>&1 & drawn=$$!; \
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$drawn || status=1; \
+	cat build/signoff-stage.log; \
+	exit $$status
 
 stage:
 	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNER) --samples 0
 
 noise:
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER)
+
+sha:
+	$(SIGNOFF) sim $(CONFIG) sha --corner $(CORNER) --at mode=$(MODE)
 
 # both modes at every corner, too long for CI; every run's figures and every failure go to build/corners.log
 corners:

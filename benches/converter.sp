@@ -2,16 +2,16 @@ whole converter: in-run calibration, then a 64-point coherent tone at 31/64 of t
 .include $ROOT/cells/palpump_core.spice
 
 * SCHEDULE
-* Cycle k runs from k*period, CLK low (P2) first. The first ten cycles let the core start from zero.
-* Stage i is calibrated in the three cycles from 10 + 3*(9-i) + (9-i)/2 (rounded down), one setting a cycle
-* (-1, 0, +1), stage 9 first. Odd stages switch CAL and the forced code 1.5 ns after CLK falls, even
-* stages 1.5 ns after it rises, after the previous amplify phase and inside the reset pulse of their own
-* sample phase. An even stage is followed by an idle cycle, so the shared forced code never changes
-* while the stage before it still amplifies. The SHA sample taken at the end of cycle k is converted
-* for k = 40 to 103.
+* Cycle k runs from k*period, CLK low (P2) first. The first four cycles let the core start from its preset bias.
+* Stage i is calibrated in the three cycles from startI, one setting a cycle (-1, 0, +1), stage 9 first.
+* Odd stages switch CAL and the in-stage forced code 1.5 ns after CLK falls, even stages 1.5 ns after it
+* rises, inside the reset pulse of their own sample phase. Each stage starts 2.5 cycles after the one before,
+* so their windows overlap by half a cycle, in which the earlier stage amplifies its last setting while the
+* later one samples. The shared forced code is handed over between their amplify phases (see HANDOVER).
+* The SHA sample taken at the end of cycle k is converted for k = 26 to 89.
 .param period = {mode > 0.5 ? 25n : 100n}
-.param cycles = 111
-.param step = {period/50}
+.param cycles = 96
+.param step = {period/10}
 .param settle = 1.5n
 .param amplitude = {0.3*pow(10, -1/20)}
 .param ftone = {31/64/period}
@@ -25,21 +25,18 @@ vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
 
 * REFERENCES
+* Each buffer is an ideal level behind its closed-loop output resistance, routed to the core through
+* rppd and decoupled there by MIM (see REFERENCE LINES).
 vrpsrc vrpsrc 0 0.30
 vcmdsrc vcmdsrc 0 0.15
 vrnsrc vrnsrc 0 0
 vcmxsrc vcmxsrc 0 0.80
 vshsrc vshsrc 0 0.70
-rrp vrpsrc vrp 10
-rcmd vcmdsrc vcmd 10
-rrn vrnsrc vrn 10
-rcmx vcmxsrc vcmx 10
-rsh vshsrc vsh 10
-cdrp vrp 0 100p
-cdcmd vcmd 0 100p
-cdrn vrn 0 100p
-cdcmx vcmx 0 100p
-cdsh vsh 0 100p
+rrp vrpsrc vrpbuf 100
+rcmd vcmdsrc vcmdbuf 100
+rrn vrnsrc vrnbuf 100
+rcmx vcmxsrc vcmxbuf 100
+rsh vshsrc vshbuf 100
 
 * BIAS CURRENT AND MODE
 iref vddref iref 10u
@@ -60,38 +57,54 @@ cinp vinp 0 0.5p
 cinn vinn 0 0.5p
 
 * CALIBRATION SEQUENCE
-.param start1 = {38*period + settle}
-.param start2 = {34*period + period/2 + settle}
-.param start3 = {31*period + settle}
-.param start4 = {27*period + period/2 + settle}
-.param start5 = {24*period + settle}
-.param start6 = {20*period + period/2 + settle}
-.param start7 = {17*period + settle}
-.param start8 = {13*period + period/2 + settle}
-.param start9 = {10*period + settle}
-bcal1 calsrc1 0 v = { time >= start1 && time < start1 + 3*period ? vdd : 0 }
-bcal2 calsrc2 0 v = { time >= start2 && time < start2 + 3*period ? vdd : 0 }
-bcal3 calsrc3 0 v = { time >= start3 && time < start3 + 3*period ? vdd : 0 }
-bcal4 calsrc4 0 v = { time >= start4 && time < start4 + 3*period ? vdd : 0 }
-bcal5 calsrc5 0 v = { time >= start5 && time < start5 + 3*period ? vdd : 0 }
-bcal6 calsrc6 0 v = { time >= start6 && time < start6 + 3*period ? vdd : 0 }
-bcal7 calsrc7 0 v = { time >= start7 && time < start7 + 3*period ? vdd : 0 }
-bcal8 calsrc8 0 v = { time >= start8 && time < start8 + 3*period ? vdd : 0 }
-bcal9 calsrc9 0 v = { time >= start9 && time < start9 + 3*period ? vdd : 0 }
-* windows never overlap, so the forced code is their sum
-bforce force 0 v = {
-+ (time >= start1 && time < start1 + 3*period) * (floor((time - start1)/period) - 1)
-+ + (time >= start2 && time < start2 + 3*period) * (floor((time - start2)/period) - 1)
-+ + (time >= start3 && time < start3 + 3*period) * (floor((time - start3)/period) - 1)
-+ + (time >= start4 && time < start4 + 3*period) * (floor((time - start4)/period) - 1)
-+ + (time >= start5 && time < start5 + 3*period) * (floor((time - start5)/period) - 1)
-+ + (time >= start6 && time < start6 + 3*period) * (floor((time - start6)/period) - 1)
-+ + (time >= start7 && time < start7 + 3*period) * (floor((time - start7)/period) - 1)
-+ + (time >= start8 && time < start8 + 3*period) * (floor((time - start8)/period) - 1)
-+ + (time >= start9 && time < start9 + 3*period) * (floor((time - start9)/period) - 1) }
+.param start1 = {24*period}
+.param start2 = {21*period + period/2}
+.param start3 = {19*period}
+.param start4 = {16*period + period/2}
+.param start5 = {14*period}
+.param start6 = {11*period + period/2}
+.param start7 = {9*period}
+.param start8 = {6*period + period/2}
+.param start9 = {4*period}
+.func window(t, start) {t >= start + settle && t < start + 3*period + settle}
+.func setting(t, start) {window(t, start) * (floor((t - start - settle)/period) - 1)}
+bcal1 calsrc1 0 v = {window(time, start1) * vdd}
+bcal2 calsrc2 0 v = {window(time, start2) * vdd}
+bcal3 calsrc3 0 v = {window(time, start3) * vdd}
+bcal4 calsrc4 0 v = {window(time, start4) * vdd}
+bcal5 calsrc5 0 v = {window(time, start5) * vdd}
+bcal6 calsrc6 0 v = {window(time, start6) * vdd}
+bcal7 calsrc7 0 v = {window(time, start7) * vdd}
+bcal8 calsrc8 0 v = {window(time, start8) * vdd}
+bcal9 calsrc9 0 v = {window(time, start9) * vdd}
+* odd and even windows never overlap among themselves, so each set's code is a sum
+bcodeodd codeodd 0 v = {setting(time, start1) + setting(time, start3) + setting(time, start5)
++ + setting(time, start7) + setting(time, start9)}
+bcodeeven codeeven 0 v = {setting(time, start2) + setting(time, start4) + setting(time, start6)
++ + setting(time, start8)}
+bodd oddwindow 0 v = {window(time, start1) + window(time, start3) + window(time, start5)
++ + window(time, start7) + window(time, start9)}
+beven evenwindow 0 v = {window(time, start2) + window(time, start4) + window(time, start6)
++ + window(time, start8)}
+
+* HANDOVER
+* Where an odd and an even window overlap, the code follows the stage that amplifies next: the odd one
+* from P2 falling, the even one from P1 falling. Copies of the core's phases delayed by 0.15 ns keep the
+* handover clear of the latch that closes on that edge, and place it in the non-overlap gap at every corner.
+bp1 p1copy 0 v = {v(xcore.p1)}
+bp2 p2copy 0 v = {v(xcore.p2)}
+rp1 p1copy p1late 1k
+rp2 p2copy p2late 1k
+cp1 p1late 0 150f
+cp2 p2late 0 150f
+bforce force 0 v = { v(oddwindow) > 0.5 && v(evenwindow) > 0.5
++ ? (v(p1late) > vdd/2 || (v(clk) > vdd/2 && v(p2late) < vdd/2) ? v(codeodd) : v(codeeven))
++ : v(codeodd) + v(codeeven) }
 bfdp fdpsrc 0 v = { v(force) > 0.5 ? vdd : 0 }
 bfdn fdnsrc 0 v = { v(force) < -0.5 ? vdd : 0 }
-* 50 ps edges on every control line
+
+* CONTROL EDGES
+* 50 ps on every control line
 rcal1 calsrc1 cal1 2k
 rcal2 calsrc2 cal2 2k
 rcal3 calsrc3 cal3 2k
@@ -120,6 +133,20 @@ xcore vinp vinn clk mode iref vrp vcmd vrn vcmx vsh
 + cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 fdp fdn
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 t0 t1 t2 vdd 0 palpump_core
 
+* REFERENCE LINES
+* These kit devices follow the core, so that a mismatch sample draws the core's devices as it did with
+* ideal references. About 160 pF of MIM, 0.11 mm2 in all.
+xrrp vrpbuf vrp 0 rppd w=10u l=0.5u                    ; about 20 ohm of line
+xrcmd vcmdbuf vcmd 0 rppd w=10u l=0.5u
+xrrn vrnbuf vrn 0 rppd w=10u l=0.5u
+xrcmx vcmxbuf vcmx 0 rppd w=10u l=0.5u
+xrsh vshbuf vsh 0 rppd w=10u l=0.5u
+xcdrp vrp 0 cap_cmim w=60u l=60u m=8                    ; 43 pF, DAC charge of nine stages
+xcdcmd vcmd 0 cap_cmim w=60u l=60u m=8                  ; 43 pF, DAC middle level and SHA clamp
+xcdrn vrn 0 cap_cmim w=60u l=60u m=8                    ; 43 pF
+xcdcmx vcmx 0 cap_cmim w=60u l=60u m=4                  ; 22 pF, common-mode sampling charge only
+xcdsh vsh 0 cap_cmim w=60u l=60u m=2                    ; 11 pF, SHA hold plates
+
 * DIGITAL LOADS
 * The back end's input registers and their wiring.
 cdp1 dp1 0 10f
@@ -145,12 +172,20 @@ ct1 t1 0 10f
 ct2 t2 0 10f
 
 * SOLVER
-* The run starts from zero with the bias lines preset, which skips an operating point that takes
-* minutes on the whole core. The tolerances stay at their defaults: looser charge and voltage
-* tolerances halved the run time but moved stage outputs by 2 mV, which cost about 2 dB of SNDR.
+* The run starts from zero with the supplies, the bias lines and the references preset, which skips an
+* operating point that takes minutes on the whole core. The tolerances stay at their defaults: looser charge
+* and voltage tolerances halved the run time but moved stage outputs by 2 mV, which cost about 2 dB of SNDR.
+* The time step is a limit only; the solver keeps it short around every clock edge.
 .option reltol=1e-3
-* bias lines start near their level at the corner's supply and mode
-.ic v(xcore.vbp)={vdd - 0.52 + 0.08*(1 - mode)} v(xcore.vbc)={1.66 - vdd - 0.1*(1 - mode)}
+* The kit's MIM has an inner node behind 55 mohm that uic would start at zero, so a decoupling
+* capacitor would kick its line to the supply's first value. Its inner node is preset with the line.
+.param biasp = {vdd - 0.44 + 0.07*(1 - mode)}
+.param biasc = {1.66 - vdd - 0.1*(1 - mode)}
+.ic v(vdd)={vdd} v(vddref)={vdd}
++ v(xcore.vbp)={biasp} v(xcore.xbias.xccp.1)={biasp} v(xcore.vbc)={biasc} v(xcore.xbias.xccn.1)={biasc}
++ v(vrp)=0.30 v(xcdrp.1)=0.30 v(vrpbuf)=0.30 v(vcmd)=0.15 v(xcdcmd.1)=0.15 v(vcmdbuf)=0.15
++ v(vrn)=0 v(xcdrn.1)=0 v(vrnbuf)=0 v(vcmx)=0.80 v(xcdcmx.1)=0.80 v(vcmxbuf)=0.80
++ v(vsh)=0.70 v(xcdsh.1)=0.70 v(vshbuf)=0.70
 
 .control
 set num_threads=1
@@ -159,10 +194,12 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9)
 + v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(t0) v(t1) v(t2)
-+ i(vdd) i(vrpsrc) i(vcmdsrc) i(vrnsrc) i(vcmxsrc) i(vshsrc) v(vdd) v(force)
++ i(vdd) i(vrpsrc) i(vcmdsrc) i(vrnsrc) i(vcmxsrc) i(vshsrc) v(vdd) v(force) v(vrp) v(vrn)
++ v(xcore.shap) v(xcore.shan)
 tran $&step $&tstop uic
 wrdata converter.txt v(clk) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9)
 + v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(t0) v(t1) v(t2)
-+ i(vdd) i(vrpsrc) i(vcmdsrc) i(vrnsrc) i(vcmxsrc) i(vshsrc) v(vdd) v(force)
++ i(vdd) i(vrpsrc) i(vcmdsrc) i(vrnsrc) i(vcmxsrc) i(vshsrc) v(vdd) v(force) v(vrp) v(vrn)
++ v(xcore.shap) v(xcore.shan)
 .endc
 .end

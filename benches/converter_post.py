@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from palpump.calibration import (  # noqa: E402
     STAGES,
+    U_NOMINAL,
     back_end_sum,
     calibrate,
     flash_value,
@@ -20,10 +21,19 @@ from palpump.spectrum import sndr_db  # noqa: E402
 from palpump.waveform import MeasurementError, column, crossings, load_table, value_at  # noqa: E402
 
 IREF = 10e-6
-FIRST_TONE_SAMPLE = 40
+START_CYCLES = 4
+FIRST_TONE_SAMPLE = 26
 TONE_SAMPLES = 64
 TONE_BIN = 31
+TONE_DBFS = -1.0
 REFERENCES = ("vrpsrc", "vcmdsrc", "vrnsrc", "vcmxsrc", "vshsrc")
+VREF = 0.30
+
+# CODE SCALE
+# The scale register holds u_nom times the SHA's nominal gain at tt, so 0.6 V peak-to-peak
+# differential at the core's input spans the codes 0 to 255.
+SHA_GAIN = 0.89
+CODE_SCALE = U_NOMINAL * SHA_GAIN
 
 
 def read_instant(sample, stage, period):
@@ -38,8 +48,9 @@ def read_instant(sample, stage, period):
 
 
 def calibration_start(stage):
-    """First cycle of a stage's three forced settings: three a stage, and an idle cycle after each even stage."""
-    return 10 + 3 * (STAGES - stage) + (STAGES - stage) // 2
+    """First cycle of a stage's three forced settings. Stages start 2.5 cycles apart, even ones half a cycle in."""
+    later = STAGES - stage
+    return START_CYCLES + 2 * later + later // 2
 
 
 def calibration_sample(stage, setting):
@@ -48,6 +59,38 @@ def calibration_sample(stage, setting):
     if stage % 2:
         return cycle - 1 - (stage - 1) // 2
     return cycle - stage // 2
+
+
+def full_scale_dbfs(codes, tone_bin=TONE_BIN, tone_dbfs=TONE_DBFS):
+    """Input level, in dB against 0.6 V peak-to-peak, whose tone would span the codes 0 to 256."""
+    codes = np.asarray(codes, dtype=float)
+    amplitude = 2 * np.abs(np.fft.rfft(codes - codes.mean())[tone_bin]) / len(codes)
+    if amplitude <= 0:
+        raise MeasurementError("the tone bin is empty")
+    return tone_dbfs + 20 * np.log10(128 / amplitude)
+
+
+def reference_deviation(time, difference, start, stop, period):
+    """Peak deviation of VRP - VRN from Vref over [start, stop], and at the ends of the amplify phases.
+
+    The next stage samples a residue when its early phase falls, about 0.5 ns after each CLK edge.
+    """
+    inside = (time >= start) & (time <= stop)
+    peak = np.max(np.abs(difference[inside] - VREF))
+    instants = np.arange(start, stop, period / 2) + 0.5e-9
+    sampled = np.max(np.abs(value_at(time, difference, instants) - VREF))
+    return peak, sampled
+
+
+def stage1_input_instants(samples, period):
+    """Instants 0.2 ns after CLK rises, where stage 1 holds SHA sample k in the P2 of cycle k + 1,
+    just before its sampling edge at every corner."""
+    return (np.asarray(samples, dtype=float) + 1.5) * period + 0.2e-9
+
+
+def mean_common_mode(time, positive, negative, instants):
+    """Mean of (positive + negative) / 2 at the given instants."""
+    return float(np.mean((value_at(time, positive, instants) + value_at(time, negative, instants)) / 2))
 
 
 def digital(table, name, instants, threshold):
@@ -84,7 +127,7 @@ def conversion(table):
 
     samples = np.arange(FIRST_TONE_SAMPLE, FIRST_TONE_SAMPLE + TONE_SAMPLES)
     decisions, flash = decisions_and_flash(samples)
-    codes = output_codes(back_end_sum(decisions, flash, weights), weights[0])
+    codes = output_codes(back_end_sum(decisions, flash, weights), weights[0], CODE_SCALE)
     ideal = nominal_weights()
     uncalibrated = output_codes(back_end_sum(decisions, flash, ideal), ideal[0], pump=2.0)
 
@@ -97,6 +140,8 @@ def conversion(table):
         return np.trapezoid(column(table, name)[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
     supply = -mean_current("i(vdd)")
+    first = calibration_start(STAGES) * period
+    peak, sampled = reference_deviation(time, column(table, "vrp") - column(table, "vrn"), first, stop, period)
     figures = {
         "sndr_db": sndr_db(codes, TONE_BIN),
         "sndr_uncal_db": sndr_db(uncalibrated, TONE_BIN),
@@ -104,6 +149,12 @@ def conversion(table):
         "supply_ua": 1e6 * supply,
         "code_min": int(codes.min()),
         "code_max": int(codes.max()),
+        "code_span": int(codes.max() - codes.min()),
+        "full_scale_dbfs": full_scale_dbfs(codes),
+        "vref_peak_mv": 1e3 * peak,
+        "vref_sampled_mv": 1e3 * sampled,
+        "stage1_input_cm_v": mean_common_mode(time, column(table, "xcore.shap"), column(table, "xcore.shan"),
+                                              stage1_input_instants(samples, period)),
     }
     for name in REFERENCES:
         figures[f"{name[:-3]}_ua"] = -1e6 * mean_current(f"i({name})")

@@ -7,6 +7,7 @@ integral holds the switches' kT/C and the followers' noise on the capacitors tha
 """
 
 import os
+import re
 import subprocess
 import sys
 
@@ -45,8 +46,8 @@ voff off 0 0
 """
 
 # A stage's sampled input is (A - X) + (Y - B) of one half less the same of the other, halved.
-SENSE = """bsense{tag} sense{tag} 0 v = {{ ( v({s}.xhalfp.a) - v({s}.xhalfp.x) + v({s}.xhalfp.y) - v({s}.xhalfp.b)
-+ - v({s}.xhalfn.a) + v({s}.xhalfn.x) - v({s}.xhalfn.y) + v({s}.xhalfn.b) ) / 2 }}
+SENSE = """bsense{tag} sense{tag} 0 v = {{ ( v({s}.xhalfp{j}a) - v({s}.xhalfp{j}x) + v({s}.xhalfp{j}y) - v({s}.xhalfp{j}b)
++ - v({s}.xhalfn{j}a) + v({s}.xhalfn{j}x) - v({s}.xhalfn{j}y) + v({s}.xhalfn{j}b) ) / 2 }}
 """
 
 CONTROL = """.control
@@ -99,10 +100,10 @@ vinp inp 0 0.69
 vinn inn 0 0.69
 xstage1 inp inn o1p o1n dp1 dn1 {amplifying} on off off vrp vcmd vrn vcmx vbp vbc vdd 0 stage
 * floating A, X and Y in amplify get a noiseless DC path
-ra1p xstage1.xhalfp.a abias 1e9 noisy=0
-ra1n xstage1.xhalfn.a abias 1e9 noisy=0
-rx1p xstage1.xhalfp.x xbias 1e9 noisy=0
-rx1n xstage1.xhalfn.x xbias 1e9 noisy=0
+ra1p xstage1.xhalfp{j}a abias 1e9 noisy=0
+ra1n xstage1.xhalfn{j}a abias 1e9 noisy=0
+rx1p xstage1.xhalfp{j}x xbias 1e9 noisy=0
+rx1n xstage1.xhalfn{j}x xbias 1e9 noisy=0
 vabias abias 0 0.22
 vxbias xbias 0 0.26
 xstage2 o1p o1n o2p o2n dp2 dn2 {sampling} off off off vrp vcmd vrn vcmx vbp vbc vdd 0 stage
@@ -117,21 +118,26 @@ xstage2 o1p o1n o2p o2n dp2 dn2 {sampling} off off off vrp vcmd vrn vcmx vbp vbc
 NOISE_PORTS = {"sha_sampling": ("sense", "vinp"), "sha_hold": ("sense1", "vvsh"), "stage_amplify": ("sense2", "vvsh")}
 
 
-def build(name, header, netlist):
+def joiner(netlist_text):
+    """How a stage's inner nets are named: xhalfp.a in the schematic, xhalfp_a in an extracted netlist."""
+    return "_" if re.search(r"\bxhalfp_a\b", netlist_text) else "."
+
+
+def build(name, header, netlist, join="."):
     output, source = NOISE_PORTS[name]
     text = DECKS[name].format(
-        common=COMMON, sampling=SAMPLING, amplifying=AMPLIFYING,
+        common=COMMON, sampling=SAMPLING, amplifying=AMPLIFYING, j=join,
         control=CONTROL.format(output=output, source=source, sweep=SWEEP),
-        sense=SENSE.format(tag="1" if name == "sha_hold" else "2",
+        sense=SENSE.format(tag="1" if name == "sha_hold" else "2", j=join,
                            s="xstage1" if name == "sha_hold" else "xstage2"))
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
-def run(folder, name, header, netlist):
+def run(folder, name, header, netlist, join="."):
     deck = os.path.join(folder, f"noise_{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(build(name, header, netlist))
+        handle.write(build(name, header, netlist, join))
     result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, capture_output=True,
                             text=True, timeout=600)
     log = result.stdout + result.stderr
@@ -161,9 +167,10 @@ def main():
             raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the netlist")
         with open(netlist) as handle:
             netlist_text = handle.read()
-        sampling, sampling_devices, _ = run(folder, "sha_sampling", header, netlist)
-        hold, hold_devices, sha_gain = run(folder, "sha_hold", header, netlist)
-        stage, stage_devices, _ = run(folder, "stage_amplify", header, netlist)
+        join = joiner(netlist_text)
+        sampling, sampling_devices, _ = run(folder, "sha_sampling", header, netlist, join)
+        hold, hold_devices, sha_gain = run(folder, "sha_hold", header, netlist, join)
+        stage, stage_devices, _ = run(folder, "stage_amplify", header, netlist, join)
         if not sha_gain or sha_gain <= 0:
             raise MeasurementError("the SHA's gain was not measured")
 
@@ -185,7 +192,8 @@ def main():
         return 1
 
     loudest = sorted(stage_devices.items(), key=lambda item: -item[1])[:3]
-    print("note: input-referred noise is an estimate from .noise plus the sampled kT/C on the schematic, "
+    netlist_kind = "the extracted stage and the schematic SHA" if join == "_" else "the schematic"
+    print(f"note: input-referred noise is an estimate from .noise plus the sampled kT/C on {netlist_kind}, "
           f"with stage gains taken as {STAGE_GAIN} and the SHA gain from an AC run")
     for device, power in loudest:
         print(f"note: stage_amplify loudest {device} {1e3 * np.sqrt(power):.4f} mV rms")

@@ -39,11 +39,15 @@ rclk clksrc clk 50
 xclock clk p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd 0 clockgen
 
 * INPUT COMMON MODE
-* A replica follower with its gate near the fixed point of node A sets the input common mode,
-* so the DUT sees what the previous follower would give it at this corner.
-vagate agate 0 0.22
-xrepcs reptail vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xrepsf 0 agate reptail reptail sg13_lv_pmos w=8u l=0.25u ng=2
+* The input sits where the previous follower would put it in the converter. A copy of the stage's own
+* follower is driven from node A's common mode near the end of each amplify phase, so the bench settles
+* to the converter's fixed point at every corner and mode. The loop gain is the common-mode transfer
+* (under 0.2), and it is frozen before the common-mode steps.
+bacm acm 0 v = { (v(xdut.xhalfp.a) + v(xdut.xhalfn.a)) / 2 }
+bfix 0 afix i = { v(cycle) < 73 && time - period*floor(time/period) > period - 3n ? (v(acm) - v(afix))/5k : 0 }
+cfix afix 0 1p
+brepgate repgate 0 v = { v(afix) }
+xrep repgate repout vbp 0 vdd 0 follower
 
 * INPUT
 bcycle cycle 0 v = { floor((time - 1.5n)/period) }
@@ -56,7 +60,7 @@ bvd vd 0 v = { v(cycle) < 9 ? 0 :
 + v(cycle) < 85 ? -full :
 + v(cycle) < 86 ? xlevel :
 + v(cycle) < 87 ? 0.2 : -0.2 }
-bcm vcm 0 v = { v(reptail) + (v(cycle) >= 75 && v(cycle) < 77 ? 0.05 : 0) - (v(cycle) >= 77 && v(cycle) < 79 ? 0.05 : 0) }
+bcm vcm 0 v = { v(repout) + (v(cycle) >= 75 && v(cycle) < 77 ? 0.05 : 0) - (v(cycle) >= 77 && v(cycle) < 79 ? 0.05 : 0) }
 bcal calsrc 0 v = { v(cycle) >= 86 && v(cycle) < 88 ? vdd : 0 }
 binp insrcp 0 v = { v(vcm) + v(vd)/2 }
 binn insrcn 0 v = { v(vcm) - v(vd)/2 }
@@ -75,28 +79,35 @@ xnext outp outn nextp nextn nextdp nextdn p1 p1b p1e p1eb r1 r1b p2 p2b 0 0 0 vr
 * third stage's comparators and wiring
 cnextp nextp 0 60f
 cnextn nextn 0 60f
+* route from the DUT to the next stage
+xwoutp outp 0 cparasitic c=10f
+xwoutn outn 0 cparasitic c=10f
 
 * SOLVER
-* The residue limit is 1.2 mV, so the step and tolerances stay at their defaults. The run starts from
-* zero with the bias lines preset, because the operating point of latches and floating plates fails
-* at some corners.
-.option reltol=1e-3
+* The residue limit is 1.2 mV, so the step and tolerances stay at their defaults. Gear integration,
+* because the trapezoidal rule rings by about 0.5 mV on the output after the clock edges and the residue
+* is read at one instant. The run starts from zero with the bias lines preset, because the operating
+* point of latches and floating plates fails at some corners.
+.option reltol=1e-3 method=gear
 * bias lines start near their level at the corner's supply and mode
-.ic v(vbp)={vdd - 0.52 + 0.08*(1 - mode)} v(vbc)={1.66 - vdd - 0.1*(1 - mode)}
+.ic v(vbp)={vdd - 0.52 + 0.08*(1 - mode)} v(vbc)={1.66 - vdd - 0.1*(1 - mode)} v(afix)=0.28
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(inp) v(inn) v(outp) v(outn) v(dp) v(dn) v(p1e) v(p2e) v(p2) v(cycle)
+save v(inp) v(inn) v(outp) v(outn) v(dp) v(dn) v(p1) v(p1e) v(p2e) v(p2) v(cycle)
 + v(xdut.xhalfp.a) v(xdut.xhalfn.a) v(xdut.xhalfp.b) v(xdut.xhalfn.b)
 + v(xdut.xhalfp.x) v(xdut.xhalfn.x) v(xdut.xhalfp.y) v(xdut.xhalfn.y)
-+ v(xdut.xhalfp.tail) v(xdut.xhalfn.tail) v(vdd)
++ v(xdut.xhalfp.xfol.tail) v(xdut.xhalfn.xfol.tail) v(vdd)
 tran $&step $&tstop uic
-wrdata stage.txt v(cycle) v(inp) v(inn) v(outp) v(outn) v(dp) v(dn) v(p1e) v(p2e) v(p2)
+wrdata stage.txt v(cycle) v(inp) v(inn) v(outp) v(outn) v(dp) v(dn) v(p1) v(p1e) v(p2e) v(p2)
 + v(xdut.xhalfp.a) v(xdut.xhalfn.a) v(xdut.xhalfp.b) v(xdut.xhalfn.b)
 + v(xdut.xhalfp.x) v(xdut.xhalfn.x) v(xdut.xhalfp.y) v(xdut.xhalfn.y)
-+ v(xdut.xhalfp.tail) v(xdut.xhalfn.tail) v(vdd)
++ v(xdut.xhalfp.xfol.tail) v(xdut.xhalfn.xfol.tail) v(vdd)
+* saturation voltage of the follower's current source, from the replica at the last time point
+let cs_vdsat_v = @n.xrep.xcs.nsg13_lv_pmos[vdss]
+print cs_vdsat_v
 .endc
 .end

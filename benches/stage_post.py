@@ -2,13 +2,20 @@
 """Stage bench figures from the table that benches/stage.sp writes."""
 
 import os
+import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from palpump.residue import cm_shift_pct, fit_residue, parasitic_ratios, pump_factor  # noqa: E402
+from palpump.residue import (  # noqa: E402
+    cm_shift_pct,
+    fit_residue,
+    parasitic_ratios,
+    pump_factor,
+    settling_time_constant,
+)
 from palpump.waveform import (  # noqa: E402
     MeasurementError,
     column,
@@ -17,7 +24,7 @@ from palpump.waveform import (  # noqa: E402
     value_at,
 )
 
-C_NOMINAL_FF = 200.0
+C_NOMINAL_FF = 250.0
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 SWEEP = range(9, 73)
 CM_REFERENCE, CM_RAISED, CM_LOWERED = 74, 76, 78
@@ -25,24 +32,38 @@ MEMORY_HELD, MEMORY_AFTER_HIGH, MEMORY_AFTER_LOW = 81, 83, 85
 CAL_CYCLES = (86, 87)
 CYCLES = 89
 EARLY = 20e-12
+SETTLE_START, SETTLE_SPACING = 3e-9, 1.5e-9
+
+
+def probe(table, name):
+    """A vector by its schematic name, or by the flat name of an extracted netlist (xdut.xhalfp_a)."""
+    try:
+        return column(table, name)
+    except MeasurementError:
+        head, _, rest = name.partition(".")
+        if not rest:
+            raise
+        return column(table, f"{head}.{rest.replace('.', '_')}")
 
 
 def measure(table):
     time = column(table, "time")
     vdd = float(np.median(column(table, "vdd")))
     half = vdd / 2
-    p1e, p2e, p2 = (column(table, name) for name in ("p1e", "p2e", "p2"))
+    p1, p1e, p2e, p2 = (column(table, name) for name in ("p1", "p1e", "p2e", "p2"))
 
     # each sampling instant (P2E falling) is labelled by the schedule's cycle counter, and pairs with the
     # next input-switch opening (P2 falling) and the next end of amplify (P1E falling)
     sample_edges = crossings(time, p2e, half, -1)
     opening_edges = crossings(time, p2, half, -1)
     amplify_edges = crossings(time, p1e, half, -1)
-    sampled, opened, amplified = (np.full(CYCLES, np.nan) for _ in range(3))
+    amplify_starts = crossings(time, p1, half, 1)
+    sampled, opened, amplified, started = (np.full(CYCLES, np.nan) for _ in range(4))
     for edge in sample_edges:
         later_opening = opening_edges[opening_edges > edge]
         later_amplify = amplify_edges[amplify_edges > edge]
-        if not len(later_opening) or not len(later_amplify):
+        later_start = amplify_starts[amplify_starts > edge]
+        if not len(later_opening) or not len(later_amplify) or not len(later_start):
             continue
         label = int(round(float(value_at(time, column(table, "cycle"), edge))))
         if not 0 <= label < CYCLES:
@@ -50,14 +71,16 @@ def measure(table):
         if not np.isnan(sampled[label]):
             raise MeasurementError(f"cycle {label} has two sampling edges")
         sampled[label], opened[label], amplified[label] = edge, later_opening[0], later_amplify[0]
+        started[label] = later_start[0]
 
     def at(name, instants):
-        return value_at(time, column(table, name), instants - EARLY)
+        return value_at(time, probe(table, name), instants - EARLY)
 
     cycles = np.array(list(SWEEP))
     needed = np.concatenate([cycles, [CM_REFERENCE, CM_RAISED, CM_LOWERED, MEMORY_HELD, MEMORY_AFTER_HIGH,
                                       MEMORY_AFTER_LOW], CAL_CYCLES])
-    if np.any(np.isnan(sampled[needed])) or np.any(np.isnan(amplified[needed])) or np.any(np.isnan(opened[cycles])):
+    if (np.any(np.isnan(sampled[needed])) or np.any(np.isnan(amplified[needed])) or np.any(np.isnan(opened[cycles]))
+            or np.any(np.isnan(started[cycles]))):
         raise MeasurementError("a cycle lacks its sampling or amplify edge")
 
     vin = at("inp", sampled) - at("inn", sampled)
@@ -66,11 +89,23 @@ def measure(table):
     a_diff = at("xdut.xhalfp.a", amplified) - at("xdut.xhalfn.a", amplified)
 
     gain, offset, weight, deviation = fit_residue(vin[cycles], residue[cycles], decision[cycles])
-    gain_at_a, _, _, _ = fit_residue(vin[cycles], a_diff[cycles], decision[cycles])
+    gain_at_a, _, _, deviation_at_a = fit_residue(vin[cycles], a_diff[cycles], decision[cycles])
     follower_gain = np.polyfit(a_diff[cycles], residue[cycles], 1)[0]
 
     common = (at("outp", amplified) + at("outn", amplified)) / 2
     cm_shift = cm_shift_pct(common[CM_REFERENCE], common[CM_RAISED], common[CM_LOWERED])
+
+    def differential(instants):
+        return at("outp", instants + EARLY) - at("outn", instants + EARLY)
+
+    # The time constant is a diagnostic beside the rows, so a run whose output does not decay like a
+    # single pole is reported without it instead of losing every figure.
+    settle = [differential(started[cycles] + SETTLE_START + k * SETTLE_SPACING) for k in range(3)]
+    try:
+        tau = settling_time_constant(*settle, SETTLE_SPACING)
+    except MeasurementError as error:
+        print(f"stage_post: no settling time constant: {error}", file=sys.stderr)
+        tau = None
 
     memory = max(abs(residue[MEMORY_AFTER_HIGH] - residue[MEMORY_HELD]),
                  abs(residue[MEMORY_AFTER_LOW] - residue[MEMORY_HELD]))
@@ -87,15 +122,17 @@ def measure(table):
     cp_ratio, cx_ratio = parasitic_ratios(merged_before, merged_after)
     scale = CAP_SCALE.get(os.environ.get("SIGNOFF_CAP", "typ"), 1.0)
 
-    tails = np.concatenate([at("xdut.xhalfp.tail", amplified[cycles]), at("xdut.xhalfn.tail", amplified[cycles])])
+    tails = np.concatenate([at("xdut.xhalfp.xfol.tail", amplified[cycles]),
+                            at("xdut.xhalfn.xfol.tail", amplified[cycles])])
     outputs = np.concatenate([at("outp", amplified[cycles]), at("outn", amplified[cycles])])
     a_nodes = np.concatenate([at("xdut.xhalfp.a", amplified[cycles]), at("xdut.xhalfn.a", amplified[cycles])])
     joined = np.concatenate([at("xdut.xhalfp.x", amplified[cycles]), at("xdut.xhalfn.x", amplified[cycles])])
     input_cm = float(np.mean((at("inp", sampled[cycles]) + at("inn", sampled[cycles])) / 2))
 
-    return {
+    figures = {
         "gain": gain,
         "residue_dev_pct": deviation,
+        "a_dev_pct": deviation_at_a,
         "cm_shift_pct": cm_shift,
         "offset_mv": 1e3 * offset,
         "dac_weight_v": weight,
@@ -117,12 +154,36 @@ def measure(table):
         "decisions_plus": int(np.sum(decision[cycles] == 1)),
         "decisions_minus": int(np.sum(decision[cycles] == -1)),
     }
+    if tau is not None:
+        figures["settle_tau_ns"] = 1e9 * tau
+    return figures
+
+
+def printed_figure(log_text, name):
+    """A figure that the deck printed as 'name = number'."""
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log_text, re.MULTILINE)
+    if not match:
+        raise MeasurementError(f"the deck did not print {name}")
+    try:
+        value = float(match.group(1))
+    except ValueError as error:
+        raise MeasurementError(f"{name} is not a number: {match.group(1)}") from error
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    return value
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = measure(load_table(os.path.join(folder, "stage.txt")))
+        try:
+            with open(os.path.join(folder, "run.log")) as handle:
+                log_text = handle.read()
+        except OSError as error:
+            raise MeasurementError(f"cannot read the deck's log: {error}") from error
+        vdsat = printed_figure(log_text, "cs_vdsat_v")
+        figures["cs_margin_mv"] = 1e3 * (figures["cs_headroom_v"] - vdsat)
     except MeasurementError as error:
         print(f"stage_post: {error}", file=sys.stderr)
         return 1

@@ -18,10 +18,10 @@ xmlb vbp gsw vss vss sg13_lv_nmos w=3u l=2u ng=3         ; 1 unit
 xmlc vbp gsw vss vss sg13_lv_nmos w=6u l=2u ng=6         ; 2 units
 
 * PMOS DIODE
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; half the follower source, 15 uA at MODE = 1
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4      ; 15 uA at MODE = 1, at the current density of the follower sources
 
 * NMOS DIODE
-xmpc vbc vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; copies the diode current
+xmpc vbc vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4      ; copies the diode current
 xmnd vbc vbc vss vss sg13_lv_nmos w=1.5u l=0.5u          ; 3/4 of the comparator tail
 
 * DECOUPLING

@@ -44,18 +44,13 @@ xlatchn force_minus dn dn_b pa pab vdd vss dlatch
 
 * CAPACITORS
 * Top plates on A and Y, so the bottom plate's substrate load lands on X and on the driven node B.
-xc1 a x cap_cmim w=11.5u l=11.5u                       ; 200 fF
-xc2 y b cap_cmim w=11.5u l=11.5u                       ; 200 fF
-xcwa a vss cparasitic c=1.5f                            ; A wiring, kept short
-xcwx x vss cparasitic c=1.5f
-xcwy y vss cparasitic c=1.5f
-xcbx x vss cparasitic c=2f                              ; bottom plate of C1 to substrate
-xcby b vss cparasitic c=2f                              ; bottom plate of C2 to substrate
+xc1 a x cap_cmim w=12.86u l=12.86u                     ; 250 fF, so Cp and Cx weigh less at the slow corners
+xc2 y b cap_cmim w=12.86u l=12.86u                     ; 250 fF
 
 * RESET SR
 * Lifts A and B above every input, so the previous follower only has to pull down.
-xsra a rsb vdd vdd sg13_lv_pmos w=1u l=0.2u
-xsrb b rsb vdd vdd sg13_lv_pmos w=1u l=0.2u
+xsra a rsb vdd vdd sg13_lv_pmos w=4u l=0.2u              ; completes the lift within the 0.8 ns pulse at ss_cold
+xsrb b rsb vdd vdd sg13_lv_pmos w=4u l=0.2u
 
 * S1 S2 TO VCMX
 xs1 x vcmx pse pseb vdd vss stage_tg wn=0.5u wp=3u         ; charge of C1 flows here while sampling
@@ -78,17 +73,13 @@ xs5a b pa dac vss sg13_lv_nmos w=2u l=0.13u
 xs5u dac sel_up vrp vss sg13_lv_nmos w=2u l=0.13u
 xs5m dac sel_mid vcmd vss sg13_lv_nmos w=2u l=0.13u
 xs5d dac sel_dn vrn vss sg13_lv_nmos w=2u l=0.13u
-xcwd dac vss cparasitic c=1f
 
 * S7 SOURCE TO GATE
 * Ties the off follower's source and well to its gate, so its overlap charge forgets the last residue.
 xs7 out a pse pseb vdd vss stage_tg wn=0.5u wp=0.5u
 
 * FOLLOWER
-xcs tail vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4      ; 30 uA at low Vov, headroom at the output top
-xs6 out pab tail vdd sg13_lv_pmos w=16u l=0.13u ng=4     ; in series, so VBP does not see the switching
-xsf vss a out out sg13_lv_pmos w=8u l=0.25u ng=2         ; well tied to source, no body effect
-xcwo out vss cparasitic c=10f                             ; route to the next stage and its comparators
+xfol a out vbp pab vdd vss follower
 .ends stage_half
 
 .subckt stage_tg a b en enb vdd vss wn=1u wp=1u

@@ -62,3 +62,26 @@ def pump_factor(gain_at_a):
     if gain_at_a <= 1:
         raise MeasurementError("node A's slope must exceed one")
     return gain_at_a / (gain_at_a - 1)
+
+
+def settling_time_constant(first, second, third, spacing):
+    """Single-pole time constant from three readings per cycle taken spacing apart.
+
+    For v(t) = v_final + k * exp(-t / tau) the steps d1 = second - first and d2 = third - second have the
+    ratio exp(spacing / tau) in every cycle; the cycles are pooled with the sign of their own step.
+    """
+    first, second, third = (np.asarray(x, dtype=float) for x in (first, second, third))
+    if not (first.shape == second.shape == third.shape) or first.size == 0:
+        raise MeasurementError("settling readings differ in length or are empty")
+    if not np.all(np.isfinite(first + second + third)):
+        raise MeasurementError("a settling reading is missing")
+    if spacing <= 0:
+        raise MeasurementError("the reading spacing must be positive")
+    early = second - first
+    late = third - second
+    sign = np.sign(early)
+    pooled_early = float(np.sum(np.abs(early)))
+    pooled_late = float(np.sum(late * sign))
+    if pooled_late <= 0 or pooled_early <= pooled_late:
+        raise MeasurementError("the readings do not show a decaying step")
+    return spacing / np.log(pooled_early / pooled_late)

@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +8,10 @@ from palpump.calibration import back_end_sum, calibrate, flash_value, nominal_we
 from palpump.spectrum import sndr_db
 from palpump.waveform import MeasurementError
 from tests.pipeline import calibration_readings, convert, tone
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import converter_post  # noqa: E402
 
 GAINS = [1.80, 1.74, 1.86, 1.78, 1.82, 1.76, 1.84, 1.79, 1.81]
 
@@ -75,3 +82,21 @@ def test_swapped_forced_codes_give_negative_weights():
         readings[stage][-1], readings[stage][1] = readings[stage][1], readings[stage][-1]
     with pytest.raises(MeasurementError):
         calibrate(readings)
+
+
+def test_stage1_input_instants_fall_after_clk_rises():
+    period = 25e-9
+    instants = converter_post.stage1_input_instants([0, 1], period)
+    assert instants[0] == pytest.approx(1.5 * period + 0.2e-9)
+    assert instants[1] - instants[0] == pytest.approx(period)
+
+
+def test_mean_common_mode_of_known_levels_and_missing_time():
+    time = np.linspace(0, 10e-9, 101)
+    positive = 0.9 + 0.1 * np.sin(time * 1e9)
+    negative = 0.8 - 0.1 * np.sin(time * 1e9)
+    assert converter_post.mean_common_mode(time, positive, negative, [2e-9, 5e-9]) == pytest.approx(0.85)
+    assert converter_post.mean_common_mode(time, positive, positive + 0.2, [1e-9]) == pytest.approx(
+        positive[10] + 0.1, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        converter_post.mean_common_mode(time, positive, negative, [20e-9])

@@ -76,3 +76,16 @@ def test_referring_to_the_input_divides_each_term_by_its_own_gain():
     assert refer_to_input([1e-8, 4e-8], [2.0, 1.0]) == pytest.approx(np.sqrt(0.25e-8 + 4e-8))
     with pytest.raises(MeasurementError):
         refer_to_input([1e-8], [0.0])
+
+
+def test_noise_bench_names_inner_nets_of_either_netlist():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import noise as noise_bench
+
+    assert noise_bench.joiner("X20 vss xhalfp_a outp outp sg13_lv_pmos w=3.6u") == "_"
+    assert noise_bench.joiner("xfol a out vbp pab vdd vss follower\nxhalfp inp inn outp") == "."
+    deck = noise_bench.build("stage_amplify", "header.lib", "netlist.spice", "_")
+    assert "v(xstage2.xhalfp_a)" in deck and "xstage1.xhalfn_x xbias" in deck
+    assert "xhalfp.a" not in deck

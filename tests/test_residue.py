@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from palpump.residue import cm_shift_pct, fit_residue, parasitic_ratios, pump_factor
+from palpump.residue import cm_shift_pct, fit_residue, parasitic_ratios, pump_factor, settling_time_constant
 from palpump.waveform import MeasurementError
 
 
@@ -85,3 +85,29 @@ def test_parasitics_refuse_nodes_that_did_not_move():
         parasitic_ratios(flat, flat)
     with pytest.raises(MeasurementError):
         pump_factor(0.9)
+
+
+def decaying_steps(tau, spacing=1.5e-9, start=3e-9):
+    finals = np.array([0.1, -0.2, 0.05, 0.3])
+    steps = np.array([0.4, -0.3, 0.2, -0.5])
+    readings = [finals + steps * np.exp(-(start + k * spacing) / tau) for k in range(3)]
+    return readings, spacing
+
+
+def test_settling_time_constant_of_a_known_exponential():
+    readings, spacing = decaying_steps(1.2e-9)
+    assert settling_time_constant(*readings, spacing) == pytest.approx(1.2e-9, rel=1e-6)
+    readings, spacing = decaying_steps(2.4e-9)
+    assert settling_time_constant(*readings, spacing) == pytest.approx(2.4e-9, rel=1e-6)
+
+
+def test_settling_time_constant_refuses_growth_and_garbled_readings():
+    first, second, third = decaying_steps(1.2e-9)[0]
+    with pytest.raises(MeasurementError):
+        settling_time_constant(third, second, first, 1.5e-9)
+    second = second.copy()
+    second[1] = np.nan
+    with pytest.raises(MeasurementError):
+        settling_time_constant(first, second, third, 1.5e-9)
+    with pytest.raises(MeasurementError):
+        settling_time_constant(first[:2], second, third, 1.5e-9)
