@@ -16,12 +16,17 @@ test: pytest layout signoff
 pytest:
 	python3 -m pytest -q
 
-# the drawn stage, from its script
-layout: build/stage.gds
+# the drawn stage, from its script, and the stage's circuit without its estimated wire loads, which
+# is what the drawing must match; the core still simulates the schematic with those loads
+layout: build/stage.gds build/stage_drawn.spice
 
 build/stage.gds: layout/stage.py
 	mkdir -p build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage.py
+
+build/stage_drawn.spice: cells/stage.spice
+	mkdir -p build
+	grep -v cparasitic cells/stage.spice > $@
 
 # every configuration, each with its own verdict; the drawn stage runs beside the core on two cores,
 # and the target fails if either verdict fails

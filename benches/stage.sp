@@ -79,9 +79,6 @@ xnext outp outn nextp nextn nextdp nextdn p1 p1b p1e p1eb r1 r1b p2 p2b 0 0 0 vr
 * third stage's comparators and wiring
 cnextp nextp 0 60f
 cnextn nextn 0 60f
-* route from the DUT to the next stage
-xwoutp outp 0 cparasitic c=10f
-xwoutn outn 0 cparasitic c=10f
 
 * SOLVER
 * The residue limit is 1.2 mV, so the step and tolerances stay at their defaults. Gear integration,

@@ -36,30 +36,6 @@ xstage7 o6p o6n o7p o7n dp7 dn7 p2 p2b p2e p2eb r2 r2b p1 p1b cal7 fdp fdn vrp v
 xstage8 o7p o7n o8p o8n dp8 dn8 p1 p1b p1e p1eb r1 r1b p2 p2b cal8 fdp fdn vrp vcmd vrn vcmx vbp vbc vdd vss stage
 xstage9 o8p o8n o9p o9n dp9 dn9 p2 p2b p2e p2eb r2 r2b p1 p1b cal9 fdp fdn vrp vcmd vrn vcmx vbp vbc vdd vss stage
 
-* STAGE-TO-STAGE ROUTES
-* Estimated wire from each follower to the next block and its comparators; the drawn stage holds only
-* its own wiring.
-xwshap shap vss cparasitic c=10f
-xwshan shan vss cparasitic c=10f
-xwo1p o1p vss cparasitic c=10f
-xwo1n o1n vss cparasitic c=10f
-xwo2p o2p vss cparasitic c=10f
-xwo2n o2n vss cparasitic c=10f
-xwo3p o3p vss cparasitic c=10f
-xwo3n o3n vss cparasitic c=10f
-xwo4p o4p vss cparasitic c=10f
-xwo4n o4n vss cparasitic c=10f
-xwo5p o5p vss cparasitic c=10f
-xwo5n o5n vss cparasitic c=10f
-xwo6p o6p vss cparasitic c=10f
-xwo6n o6n vss cparasitic c=10f
-xwo7p o7p vss cparasitic c=10f
-xwo7n o7n vss cparasitic c=10f
-xwo8p o8p vss cparasitic c=10f
-xwo8n o8n vss cparasitic c=10f
-xwo9p o9p vss cparasitic c=10f
-xwo9n o9n vss cparasitic c=10f
-
 * BACK-END FLASH
 xflash o9p o9n t0 t1 t2 p1b p1 p2 p2b vbc vdd vss flash2
 .ends palpump_core

@@ -46,6 +46,11 @@ xlatchn force_minus dn dn_b pa pab vdd vss dlatch
 * Top plates on A and Y, so the bottom plate's substrate load lands on X and on the driven node B.
 xc1 a x cap_cmim w=12.86u l=12.86u                     ; 250 fF, so Cp and Cx weigh less at the slow corners
 xc2 y b cap_cmim w=12.86u l=12.86u                     ; 250 fF
+xcwa a vss cparasitic c=1.5f                            ; A wiring, kept short
+xcwx x vss cparasitic c=1.5f
+xcwy y vss cparasitic c=1.5f
+xcbx x vss cparasitic c=2f                              ; bottom plate of C1 to substrate
+xcby b vss cparasitic c=2f                              ; bottom plate of C2 to substrate
 
 * RESET SR
 * Lifts A and B above every input, so the previous follower only has to pull down.
@@ -73,6 +78,7 @@ xs5a b pa dac vss sg13_lv_nmos w=2u l=0.13u
 xs5u dac sel_up vrp vss sg13_lv_nmos w=2u l=0.13u
 xs5m dac sel_mid vcmd vss sg13_lv_nmos w=2u l=0.13u
 xs5d dac sel_dn vrn vss sg13_lv_nmos w=2u l=0.13u
+xcwd dac vss cparasitic c=1f
 
 * S7 SOURCE TO GATE
 * Ties the off follower's source and well to its gate, so its overlap charge forgets the last residue.
@@ -80,6 +86,7 @@ xs7 out a pse pseb vdd vss stage_tg wn=0.5u wp=0.5u
 
 * FOLLOWER
 xfol a out vbp pab vdd vss follower
+xcwo out vss cparasitic c=10f                             ; route to the next stage and its comparators
 .ends stage_half
 
 .subckt stage_tg a b en enb vdd vss wn=1u wp=1u
