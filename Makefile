@@ -24,9 +24,10 @@ build/stage.gds: layout/stage.py
 	mkdir -p build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage.py
 
-build/stage_drawn.spice: cells/stage.spice
+build/stage_drawn.spice: cells/stage.spice cells/follower.spice
 	mkdir -p build
 	grep -v cparasitic cells/stage.spice > $@
+	cat cells/follower.spice >> $@
 
 # every configuration, each with its own verdict; the drawn stage runs beside the core on two cores,
 # and the target fails if either verdict fails
@@ -63,3 +64,18 @@ corners:
 
 clean:
 	rm -rf build
+
+# each block's shortest bench once at every crossed corner of benches/crossings.toml, outside CI;
+# every run's figures and every failure go to build/crossings.log (results in doc/crossings.rst)
+CROSSINGS := ff_hot_lowvdd ss_cold_bcs ff_hot_wcs ff_cold_wcs sf_cold sf_hot fs_cold fs_hot
+crossings:
+	mkdir -p build
+	: > build/crossings.log
+	for corner in $(CROSSINGS); do \
+	  for bench in sha char_bias char_clockgen char_comparator char_flash2 stage; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --at mode=1 \
+	      --out build/crossings/$${bench}_$$corner >> build/crossings.log 2>&1 \
+	      || echo "FAILED $$bench $$corner" >> build/crossings.log; \
+	  done; \
+	done
+	grep -E "^(sha|char_|stage)|FAILED" build/crossings.log

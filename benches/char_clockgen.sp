@@ -71,7 +71,10 @@ foreach line p1 p1e r1 p2 p2e r2
   meas tran fall_{$line}b trig v({$line}b) val=$&vhi fall=1 td=$&tstart targ v({$line}b) val=$&vlo fall=1 td=$&tstart
   meas tran skewr_$line trig v($line) val=$&vmid rise=1 td=$&tstart targ v({$line}b) val=$&vmid fall=1 td=$&tstart
   meas tran skewf_$line trig v($line) val=$&vmid fall=1 td=$&tstart targ v({$line}b) val=$&vmid rise=1 td=$&tstart
-  foreach edge rise_$line fall_$line rise_{$line}b fall_{$line}b
+  * a foreach list does not expand {$line}b, so the complement's names are set first
+  set riseb = rise_{$line}b
+  set fallb = fall_{$line}b
+  foreach edge rise_$line fall_$line $riseb $fallb
     if $edge*1e12 > edge_max_ps
       let edge_max_ps = $edge*1e12
     end

@@ -11,7 +11,7 @@ whole converter: in-run calibration, then a 64-point coherent tone at 31/64 of t
 * The SHA sample taken at the end of cycle k is converted for k = 26 to 89.
 .param period = {mode > 0.5 ? 25n : 100n}
 .param cycles = 96
-.param step = {period/10}
+.param step = {mode > 0.5 ? period/10 : period/50}
 .param settle = 1.5n
 .param amplitude = {0.3*pow(10, -1/20)}
 .param ftone = {31/64/period}
@@ -134,13 +134,19 @@ xcore vinp vinn clk mode iref vrp vcmd vrn vcmx vsh
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 t0 t1 t2 vdd 0 palpump_core
 
 * REFERENCE LINES
-* These kit devices follow the core, so that a mismatch sample draws the core's devices as it did with
+* The MIM decoupling follows the core, so that a mismatch sample draws the core's devices as it did with
 * ideal references. About 160 pF of MIM, 0.11 mm2 in all.
-xrrp vrpbuf vrp 0 rppd w=10u l=0.5u                    ; about 20 ohm of line
-xrcmd vcmdbuf vcmd 0 rppd w=10u l=0.5u
-xrrn vrnbuf vrn 0 rppd w=10u l=0.5u
-xrcmx vcmxbuf vcmx 0 rppd w=10u l=0.5u
-xrsh vshbuf vsh 0 rppd w=10u l=0.5u
+rlinerp vrpbuf vrp 20                                   ; about 20 ohm of line
+rlinecmd vcmdbuf vcmd 20
+rlinern vrnbuf vrn 20
+rlinecmx vcmxbuf vcmx 20
+rlinesh vshbuf vsh 20
+* output capacitance of each buffer
+cbufrp vrpbuf 0 1p
+cbufcmd vcmdbuf 0 1p
+cbufrn vrnbuf 0 1p
+cbufcmx vcmxbuf 0 1p
+cbufsh vshbuf 0 1p
 xcdrp vrp 0 cap_cmim w=60u l=60u m=8                    ; 43 pF, DAC charge of nine stages
 xcdcmd vcmd 0 cap_cmim w=60u l=60u m=8                  ; 43 pF, DAC middle level and SHA clamp
 xcdrn vrn 0 cap_cmim w=60u l=60u m=8                    ; 43 pF
@@ -175,7 +181,9 @@ ct2 t2 0 10f
 * The run starts from zero with the supplies, the bias lines and the references preset, which skips an
 * operating point that takes minutes on the whole core. The tolerances stay at their defaults: looser charge
 * and voltage tolerances halved the run time but moved stage outputs by 2 mV, which cost about 2 dB of SNDR.
-* The time step is a limit only; the solver keeps it short around every clock edge.
+* The time step is a limit only; the solver keeps it short around every clock edge. At 10 MS/s a limit
+* of a tenth of the period stopped the run with "timestep too small" (at 0.15, 2.35 and 3.15 us in three
+* versions of the reference network), so that mode keeps the earlier limit of a fiftieth.
 .option reltol=1e-3
 * The kit's MIM has an inner node behind 55 mohm that uic would start at zero, so a decoupling
 * capacitor would kick its line to the supply's first value. Its inner node is preset with the line.

@@ -1,5 +1,11 @@
 charge-pump stage: residue, common mode, memory and calibration input
 
+* The bias, clock generator and replica follower come from their own files, so the drawn stage's
+* configuration, which lists the stage alone, simulates the same bench.
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/clockgen.spice
+.include $ROOT/cells/follower.spice
+
 * SCHEDULE
 * One level per cycle, changed 1.5 ns after CLK falls, when the DUT (an odd stage) has left amplify
 * and is inside its reset pulse at every corner.

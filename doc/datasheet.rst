@@ -6,8 +6,10 @@ palpump is an 8-bit pipelined ADC core for a receiver's I/Q baseband on IHP SG13
 charge-pump stages and a 2-bit flash give 21 raw decisions. The back end weights them after a
 foreground calibration that forces each stage's DAC with its input shorted.
 
-Every figure below comes from the schematic (transistors with estimated wire loads). The stage is not
-drawn yet. Each figure names the run that made it.
+Every converter, noise and SHA figure below comes from the schematic (transistors with estimated wire
+loads). The stage is drawn, and its layout is judged on its own (DRC, LVS and the extracted gain); the
+core still simulates the stage's schematic, for the reason given under Layout. Each figure names the
+run that made it and its netlist.
 
 Ports
 -----
@@ -89,11 +91,20 @@ Calibration and code
 
 Stage i is calibrated with its input shorted to VCMX and its code forced to -1, 0 and +1, one cycle
 each, from stage 9 back to stage 1. B(d) is the back end's value from the later stages at setting d.
-The weight is w = (B(-1) - B(+1)) / 2, and the code is 128 + 128 S / (2.15 w1), saturated at 0 and 255,
-where S sums D times weight over the stages plus the flash value.
+The weight is w = (B(-1) - B(+1)) / 2, and the code is 128 + 128 S / (k w1), saturated at 0 and 255,
+where S sums D times weight over the stages plus the flash value. The scale k is u_nom times the
+SHA's nominal gain, 2.15 x 0.89 = 1.91, so that 0.6 V peak-to-peak differential at VINP, VINN spans the
+codes 0 to 255 at tt. The full scale moves with u and the SHA's gain over corners (see Results).
 
 Results
 -------
+
+Stage figures come from `signoff sim` runs of the stage bench on 2026-12-20 (schematic), the SHA figures
+from runs of the SHA bench the same day (schematic), and the converter and noise figures from the
+sign-off run of 2026-12-20 (schematic). That run's converter deck still had rppd reference lines,
+which stopped the runs at ss_hot (40 MS/s) and at tt (10 MS/s) with "timestep too small"; the lines
+are now plain resistors, and those two figures come from development runs of the final deck. The mismatch figures are eight samples a mode at tt (stage) and
+two at tt (converter). Calibrated figures carry the uncalibrated figure beside them.
 
 .. list-table::
    :header-rows: 1
@@ -101,41 +112,111 @@ Results
    * - Figure
      - Value
      - Limit
-   * - Calibrated SNDR, tt, 40 MS/s
-     - 46.5 dB (30.1 dB uncalibrated)
+   * - Calibrated SNDR, 40 MS/s, -1 dBFS near 19 MHz
+     - 48.0 dB at tt (30.1 dB uncalibrated), 48.0 dB (ss_cold, 29.3), 48.0 dB (ff_cold, 31.0), 48.1 dB (ff_hot, 30.4), DS_SSHOT
      - at least 44 dB
    * - Calibrated SNDR, tt, 10 MS/s
-     - 46.7 dB (33.7 dB uncalibrated)
+     - DS_TT0
      - at least 44 dB
-   * - Calibrated SNDR, other corners, 40 MS/s
-     - 39.9 dB (ss_cold), 41.6 dB (ss_hot), 45.8 dB (ff_hot), 48.2 dB (ff_cold)
+   * - Calibrated SNDR, tt, 40 MS/s, mismatch
+     - 47.7 dB and 48.3 dB (two samples)
      - at least 44 dB
-   * - Power, tt, 40 MS/s
-     - 0.85 mW
-     - at most 2.4 mW
-   * - Power, tt, 10 MS/s
-     - 0.24 mW
-     - at most 0.8 mW
-   * - Stage gain, every corner
-     - 1.688 to 1.769 at 40 MS/s, 1.782 to 1.815 at 10 MS/s
+   * - Power, tt
+     - 1.23 mW at 40 MS/s, DS_P10 at 10 MS/s
+     - at most 2.4 mW and 0.8 mW
+   * - Digital full scale (a -1 dBFS tone)
+     - +0.07 dBFS at tt (codes 15 to 241), +0.32 dBFS at ss_cold, -0.06 dBFS at ff_cold, -0.08 dBFS at ff_hot
+     - within 0.5 dB at tt
+   * - Stage gain, 40 MS/s
+     - 1.713 (ss_cold), 1.718 (ss_hot), 1.747 (tt), 1.757 (ff_cold), 1.764 (ff_hot)
      - 1.70 to 1.95
-   * - Residue deviation, every corner
-     - 0.109% to 0.691% at 40 MS/s, 0.014% to 0.617% at 10 MS/s
+   * - Stage gain, 10 MS/s
+     - 1.794 to 1.801 at every corner
+     - 1.70 to 1.95
+   * - Stage gain, tt, mismatch
+     - 1.736 to 1.755 (40 MS/s) and 1.791 to 1.808 (10 MS/s), 8 samples a mode
+     - 1.70 to 1.95
+   * - Stage gain, drawn stage (extracted), 40 MS/s
+     - 1.834 (tt), 1.784 (ss_hot), 1.775 (ss_cold), 1.809 (ff_hot), 1.821 (ff_cold), from the sign-off run of the drawn stage
+     - 1.70 to 1.95
+   * - Residue deviation, 40 MS/s
+     - 0.075% (tt), 0.049% (ff_hot), 0.051% (ff_cold), 0.221% (ss_hot), 0.322% (ss_cold)
+     - at most 0.2% FS
+   * - Residue deviation, 10 MS/s
+     - 0.146% (tt), 0.019% (ff_hot), 0.042% (ff_cold), 0.364% (ss_hot), 0.137% (ss_cold)
+     - at most 0.2% FS
+   * - Residue deviation, tt, mismatch
+     - 0.058% to 0.161% (40 MS/s) and 0.068% to 0.163% (10 MS/s)
      - at most 0.2% FS
    * - Output common-mode shift
-     - 12.7% to 15.8%
+     - 12.8% to 15.4%, both modes, every corner (13.7% to 14.3% under mismatch)
      - at most 20%
-   * - Input-referred noise at 85 C
-     - 0.167 to 0.180 LSB rms
+   * - Stage memory, 40 MS/s
+     - 0.50 mV (tt), 0.16 to 0.18 mV (fast corners), 1.80 mV (ss_cold), 2.47 mV (ss_hot)
+     - 0.6 mV (plan)
+   * - SHA tracking error, full-scale tone near Nyquist
+     - at most 0.50 mV (ss_hot, 40 MS/s), 0.13 mV at tt
+     - 0.6 mV (project row)
+   * - SHA hold drift, ff_hot
+     - 0.072 mV (40 MS/s), 0.187 mV (10 MS/s)
+     - 0.25 mV (project row)
+   * - Input-referred noise at 85 C (estimate from .noise plus kT/C)
+     - 0.152 to 0.166 LSB rms, both modes, every corner
      - at most 0.3 LSB rms
 
-The converter figures at tt come from converter bench runs on the schematic, those at the other
-corners from the CI run of 2026-12-19, the stage figures from a `signoff sim` of
-the stage bench over every corner, and the noise from the noise bench (an estimate from .noise plus
-kT/C), all on the schematic on 2026-12-19. At 40 MS/s the reference inputs sink 4.3 uA (VRP),
-12.5 uA (VCMD) and 7.1 uA (VRN) on average, because the reset lifts node B to VDD before the DAC
-switch closes. The code spans 27 to 229 for the -1 dBFS tone, so the digital full scale is about
-2 dB above the tone's peak with u_nom = 2.15 and a SHA gain of 0.89.
+The stage's input common mode follows the converter's fixed point (0.85 V at tt and 0.90 V at
+ss_cold in the 40 MS/s mode), and node A averages 0.28 to 0.33 V in amplify. The current source of the
+follower keeps 82 mV (tt) to 188 mV (ff_hot) of saturation margin at the top of the swing, but none at
+the slow corners (-2 mV at ss_hot, -7 mV at ss_cold).
+
+At 40 MS/s and tt the reference inputs sink 6.2 uA (VRP), 13.5 uA (VCMD) and 9.6 uA (VRN) on average. With
+the bench's reference network (100 ohm buffers, 20 ohm lines, 43 pF of MIM on VRP, VCMD and VRN) VRP - VRN
+moves by at most 3.8 mV at the DAC edges and by 0.18 to 0.25 mV at the sampling instants. Stage 1's
+input common mode, set by the SHA, is 0.79 V at tt and 0.85 V at ss_cold, where the stage bench's
+fixed point of the later stages gives 0.85 V and 0.90 V.
+
+Rows still open, with their best figures, are listed in ``signoff/pending``: the residue deviation at
+the slow corners, the converter under mismatch, the SHA switch's voltage and junction rules, the
+extracted stage in the core, and the model, back end and their rows, which are not built yet.
+
+Power by block
+--------------
+
+At tt and 40 MS/s the core draws 1.23 mW (converter bench). The parts measured on their own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt, 40 MS/s
+     - Source
+   * - SHA
+     - 47 uW
+     - SHA bench, schematic
+   * - clock generator with twelve 0.4 pF lines
+     - 391 uW
+     - clock generator characterisation deck, schematic
+   * - bias generator and IREF
+     - 50 uW
+     - bias characterisation deck, schematic
+   * - nine stages, their comparators and the flash
+     - about 740 uW
+     - the remainder
+
+Layout
+------
+
+.. image:: stage_layout.png
+
+The stage as drawn by ``layout/stage.py`` (the script writes this picture beside the GDS). The four
+250 fF capacitors sit in the middle of a 4 x 4 array of cap_cmim units with twelve dummies. Each half's
+switches on A, X, Y and B stand beside the array, with A, X, Y and B routed locally, and the
+comparators and stage logic run in the row above. The cell is 184.5 um by 99.3 um (18,321 um2). It
+passes the kit's KLayout DRC deck and LVS against the stage's circuit less its estimated wire loads
+(sign-off run of 2026-12-20). The extraction puts 9.7 fF on A, 8.4 fF on X, 8.1 fF on Y and 10.1 fF on
+B of each half. The extracted stage shows a residue offset and memory that the schematic does not
+(about 160 fF of wire on the early phase lines and the stage inputs is the suspected cause), so the
+core's rows still run the schematic.
 
 Plots
 -----
@@ -143,10 +224,9 @@ Plots
 .. image:: stage_residue.png
 
 Stage residue and its deviation from the least-squares fit at tt and 40 MS/s (stage bench, schematic,
-development run of 2026-12-19). The lines at +-1.2 mV mark the 0.2% limit.
+stage run of the sign-off run of 2026-12-20). The lines at +-1.2 mV mark the 0.2% limit.
 
 .. image:: converter_spectrum.png
 
-Calibrated spectrum of the 64-point record at tt and 40 MS/s (converter bench, schematic, development
-run of 2026-12-19). The plots are made by ``doc/plots.py`` from a stage run folder and a converter run
-folder.
+Calibrated spectrum of the 64-point record at tt and 40 MS/s (converter bench, schematic, converter run at tt of the sign-off run of 2026-12-20).
+The two plots are made by ``doc/plots.py`` from a stage run folder and a converter run folder.

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it. A second
-reading of the plan added the cases R1 to R3. This table keeps each finding with its failing case,
+reading of the plan added the cases R1 to R3, the first transistor run the cases R4 to R10, and a review
+of the revised plan the cases DR10 to DR14. This table keeps each finding with its failing case,
 severity, fix and the run that covers it. Figures come from the schematic (transistors with estimated
-wire loads) unless a row says otherwise, and name the run that made them.
+wire loads) unless a row says otherwise, and name the run that made them. "Stage runs of 2026-12-20"
+are `signoff sim` runs of the stage bench over every corner and mode on the committed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -19,17 +21,17 @@ wire loads) unless a row says otherwise, and name the run that made them.
      - Parasitics on A and X push u up, so gain and common-mode rows fail at the ff (bcs) caps.
      - binding rows
      - C = 200 fF, A and B reset to VDD by SR, follower sized for small-signal settling (8 um / 0.25 um, 30 uA).
-     - Stage bench prints Cp, Cx, u and A_sf at every corner. At 40 MS/s on the final netlist (development runs of 2026-12-19): tt gives Cp 22 fF, Cx 15.6 fF, u 2.22, A_sf 0.960 and gain 1.745; ss_cold gives Cp 21 fF, Cx 15.4 fF, u 2.26, A_sf 0.941 and gain 1.688, below the 1.70 limit. Cp and Cx come from charge conservation and include the switches' charge injection; both exceed the plan's 10 fF and 8 fF. The gain row is open.
+     - Stage bench prints Cp, Cx, u and A_sf at every corner. With C raised to 250 fF (stage runs of 2026-12-20) u is 2.20 to 2.24 and the gain 1.713 (ss_cold) to 1.764 (ff_hot) at 40 MS/s and 1.794 to 1.801 at 10 MS/s, so the gain row holds at every corner. Cp and Cx from charge conservation are 29 to 32 fF and 15 to 16 fF; they include the switches' charge injection and the follower's turn-on charge, so they read above the capacitance on the nodes. The first cut at C = 200 fF gave 1.688 at ss_cold.
    * - DR2
      - The off follower keeps the last residue on its gate-source overlap, 4 to 7% of it lands on A.
      - binding rows
      - S7 ties the follower's source and well to its gate during the early sample phase.
-     - Stage bench memory sequence (x held against x after +FS and -FS): 1.56 mV at tt and 3.4 mV at ss_cold against 0.6 mV, so the case fails. About 0.3 mV of it is the bench source's own settling after a full-scale step, and the rest splits between node A and the follower. Open.
+     - Stage bench memory sequence (x held against x after +FS and -FS), stage runs of 2026-12-20: 0.50 mV at tt, 0.16 to 0.18 mV at the fast corners and under 0.1 mV at every corner at 10 MS/s, but 1.80 mV at ss_cold and 2.47 mV at ss_hot at 40 MS/s against 0.6 mV. Open at the slow corners (see R4).
    * - DR3
      - Node A's common mode is not VCMD, so the follower output rises and the current source loses headroom at ss_cold.
      - binding row at ss_cold
      - References lowered (VRP, VCMD, VRN = 0.30, 0.15, 0.00 V; VCMX = 0.80 V) and the stage bench driven at the fixed-point common mode.
-     - Stage bench at ss_cold: A's mean 0.29 V, the follower's top 0.99 V, the current source's headroom 0.14 V and the X, Y minimum 0.15 V (plan: 0.23, 0.93, 0.21 V). The residue deviation there is 0.49% against 0.2%, so the case still holds; see the design failure note on node A. The chain of the SHA and three stages comes with the corner work and is not run yet.
+     - Stage bench at ss_cold, 40 MS/s, with its input at the fixed point (DR13), stage runs of 2026-12-20: A's mean 0.32 V, the follower's top 1.02 V, the current source 7 mV short of saturation at the top (plan: 0.23 V, 0.93 V, 50 mV of margin). The residue deviation there is 0.32% against 0.2%, so the case still holds; see the design failure note on the slow corners. The chain of the SHA and three stages at ss_cold was not run.
    * - DR4
      - Noiseless calibration quantises the weights, two weights per stage cost 0.5 LSB rms.
      - binding rows
@@ -39,27 +41,27 @@ wire loads) unless a row says otherwise, and name the run that made them.
      - SCAL fought S3 and S4, so a shorted stage sampled most of the live input.
      - function
      - S3 and S4 open while CAL is high, SCAL alone sets A and B.
-     - Stage bench with CAL high and +-0.2 V on the input: A differential at the sampling instant 0.022 mV at tt (passes) and 0.25 mV at ss_cold (misses 0.1 mV). The comparison of weights calibrated with the tone running against the input at zero is not run yet.
+     - Stage bench with CAL high and +-0.2 V on the input, stage runs of 2026-12-20: A differential at the sampling instant 0.033 mV at tt and under 0.002 mV at the fast corners and at 10 MS/s (passes), 0.26 mV at ss_hot and 0.28 mV at ss_cold, 40 MS/s (misses 0.1 mV). The comparison of weights calibrated with the tone running against the input at zero was not run.
    * - DR6
      - Converter runs exceed the time-out, CI over its target.
      - binding rows by time-out
      - minutes = 60 on the converter bench, two mismatch samples, a solver set-up chosen for speed.
-     - Timed converter runs at tt on the final netlist: about 43 CPU minutes at 40 MS/s and 59 at 10 MS/s, three times the plan's estimate. The bench limit is 90 minutes (design failure note on simulation time). The CI run of 2026-12-19 took 74 minutes on eight cores.
+     - Converter runs at 40 MS/s now take about 32 CPU minutes on a loaded machine; the bench limit stays at 90 minutes (design failure note on simulation time). The CI run of 2026-12-19 took 74 minutes on eight cores and the sign-off run of 2026-12-20 105 minutes on a shared machine (R10).
    * - DR7
      - The SHA hold node leaks at ff_hot.
      - function at 10 MS/s
      - Flip-around SHA with the gate held at VCMD while sampling, the outer plate at VSH in hold.
-     - SHA characterisation deck at ff_hot, 10 MS/s: hold drift 0.18 mV against 0.25 mV (development run, schematic). Not in CI.
+     - SHA bench row sha_hold_drift at ff_hot in both modes, in CI: 0.072 mV (40 MS/s) and 0.187 mV (10 MS/s) against 0.25 mV (SHA bench runs of 2026-12-20, with the bootstrapped switch). The drift figure is ill-conditioned at the slow corners, where the output barely moves in hold, so it is judged at ff_hot alone.
    * - DR8
      - Digital full scale below 0.3 V, so a 0 dBFS peak wrapped to code 6.
      - function over range
      - Code = 128 + 128 S / (u_nom w1), saturated at 0 and 255.
-     - A test converts a +2 dBFS tone through the post script's code path: codes reach 0 and 255 and stay monotonic at the peaks (passes). The converter at ff_cold with +2 dBFS is not run yet.
+     - A test converts a +2 dBFS tone through the post script's code path: codes reach 0 and 255 and stay monotonic at the peaks (passes). The converter at ff_cold with +2 dBFS on the transistors was not run.
    * - DR9
      - 10 MS/s at hot corners is not converted in CI.
      - coverage
      - make corners converts in both modes at every corner.
-     - The target exists; it has not been run yet, so no results are recorded.
+     - The target exists. It was not run, because it takes about ten converter runs; no results are recorded.
    * - R1
      - No timing is defined between the core and the back end, so a register on one CLK edge takes half the decisions from the wrong cycle.
      - function
@@ -75,3 +77,63 @@ wire loads) unless a row says otherwise, and name the run that made them.
      - binding rows
      - The model is to fit its stage nonlinearity to clocked residue runs at the same corner and mode, and add the SHA's distortion from a clocked run near 19 MHz.
      - The model is not built yet; the rule stands in its pending row.
+   * - R4
+     - The follower (30 uA, about 1.7 ns) does not settle its load in the 40 MS/s amplify phase, so 1.6 mV (tt) to 4.8 mV (slow corners) of memory remain.
+     - binding rows
+     - Follower current and width 1.8 times (54 uA, 14.4 um), the current source 72 um wide, SR 4 um, C = 250 fF.
+     - Stage runs of 2026-12-20, 40 MS/s: memory 0.50 mV at tt, 0.16 to 0.18 mV at the fast corners, 1.80 mV at ss_cold and 2.47 mV at ss_hot against 0.6 mV; the settling time constant is 1.5 to 1.8 ns at tt and the fast corners and 2.35 ns at the slow corners against 1.2 ns. Open at the slow corners; attempts in the design failure note on the slow corners.
+   * - R5
+     - The residue deviation at tt, 10 MS/s, where everything settles, was 0.19% against 0.2%, with no margin for corners and mismatch.
+     - binding rows
+     - The stage bench integrates with gear: the trapezoidal rule's ringing made up most of the figure.
+     - Stage runs of 2026-12-20, 10 MS/s: 0.146% at tt (0.051% with the earlier follower), 0.14% at ss_cold, 0.02 to 0.04% at the fast corners, but 0.36% at ss_hot, so the 0.12% budget at tt is missed on the final netlist. Design failure note on the trapezoidal ringing.
+   * - R6
+     - The current source keeps only 0.12 to 0.16 V at the top of the swing at ss_cold, node A 50 to 80 mV above the plan.
+     - binding row at ss_cold
+     - A wider current source with a lower Vdsat (72 um at 54 uA), S6 kept in series, C = 250 fF to lower A's common mode.
+     - Stage runs of 2026-12-20, 40 MS/s: saturation margin at the top of the swing 82 mV at tt, 173 to 188 mV at the fast corners, -2 mV at ss_hot and -7 mV at ss_cold against +50 mV. Open; see DR11.
+   * - R7
+     - The SHA's input transmission gate tracks a 19 MHz full-scale tone to 3.1 mV at ss_cold.
+     - binding row (conversion)
+     - Bootstrapped NMOS input switch (DR14).
+     - SHA bench row sha_tracking at every corner in both modes, in CI: at most 0.50 mV (ss_hot, 40 MS/s) against 0.6 mV (SHA bench runs of 2026-12-20). Passes.
+   * - R8
+     - A -1 dBFS tone spans codes 27 to 229: the SHA's gain of 0.89 is not in the code scale.
+     - function over range
+     - The code scale is u_nom times the SHA's nominal gain (2.15 x 0.89).
+     - Converter bench at tt, 40 MS/s: the -1 dBFS tone spans codes 14 to 242 and the digital full scale is -0.01 dBFS (within 0.5 dB); the spread over corners is in the datasheet (CI run of 2026-12-20). A test holds the scale to a known answer.
+   * - R9
+     - A converter mismatch sample stopped with "timestep too small" at the bench's reference node.
+     - binding row
+     - The references come from a buffer's 100 ohm through rppd lines to 11 to 43 pF of MIM decoupling at the core.
+     - The ripple of VRP - VRN at the sampling instants is 0.18 to 0.25 mV. In the sign-off run of 2026-12-20 both mismatch samples complete (47.7 dB and 48.3 dB), so conversion_mismatch is met; the same run stopped at ss_hot and at tt in the 10 MS/s mode on the rppd reference line, which is now a plain resistor (design failure note on the converter timestep).
+   * - R10
+     - Converter runs take about 26 CPU minutes each and CI 43 minutes on eight cores.
+     - CI limit
+     - Four start-up cycles instead of ten, no idle cycles between calibrated stages, a longer maximum time step.
+     - A converter run at tt took 32 CPU minutes against 40 for the old deck on the same loaded machine (ratio 0.79), about 20.6 minutes scaled to an unloaded core. The sign-off run of 2026-12-20 on a clean clone took 105 minutes on eight cores shared with other runs, against the 60-minute aim: the 26 stage runs, now with gear integration, are queued ahead of the eight converter runs. Open.
+   * - DR10
+     - Raising the follower's gm by current alone costs headroom, by width alone costs gain.
+     - binding rows, power
+     - Current and width scaled together, 1.8 times each.
+     - Stage runs of 2026-12-20: Vsg stayed at 0.58 V (ss_cold) and the gain held (R4, DR1). A width of 28.8 um at 54 uA was tried and cost 0.046 of gain at ss_cold (design failure note on the slow corners). Power at 40 MS/s is in the datasheet.
+   * - DR11
+     - Headroom routes that add Cp on A or kick VBP.
+     - binding rows
+     - S6 stays in series; the current source is widened; no capacitor on A.
+     - The margin is printed at every corner (R6): -7 mV at ss_cold against +50 mV. Open.
+   * - DR12
+     - CI's CPU budget fails by arithmetic.
+     - CI limit
+     - Converter runs shortened, the circuit fault aimed at the SHA bench, the CI budget kept from measured run times.
+     - CPU minutes of each bench are in the design failure note on simulation time. The budget is not kept yet: 105 minutes on a shared machine (R10).
+   * - DR13
+     - The stage bench's input common mode is not the converter's fixed point.
+     - headroom judged wrongly
+     - A replica of the stage's own follower (the cell `follower`) drives the input common mode from node A's common mode at the end of each amplify phase, frozen before the common-mode steps.
+     - The stage bench prints input_cm_v (0.90 V at ss_cold, 40 MS/s) and the converter prints stage1_input_cm_v beside it (CI run of 2026-12-20).
+   * - DR14
+     - A bootstrapped switch against a terminal-voltage rule it cannot meet.
+     - reliability rule
+     - The rule for thin oxide with a channel present: no gate-source, gate-drain or drain-source voltage above VDD and no forward-biased junction.
+     - SHA bench rows sha_switch_stress and sha_junction_bias at every corner, in CI: 56 to 97 mV above VDD and junctions forward-biased by 71 to 259 mV (SHA bench runs of 2026-12-20). Start-up from a discharged boost capacitor works in one cycle at every corner except ss_cold at 40 MS/s, where the operating point fails and the run starts from a charged capacitor. Open; design failure note on the SHA switch.

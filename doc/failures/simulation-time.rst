@@ -17,3 +17,30 @@ A converter run now takes about 50 minutes at 40 MS/s on an unloaded core and so
 10 MS/s. The bench's limit is set to 90 minutes from these runs. CI's wall time follows from eight such
 runs sharing eight cores with the 26 stage runs and 10 noise runs, so a whole CI run takes well over an
 hour, against the plan's aim of 45 minutes.
+
+Second round (2026-12-20). The converter bench now starts from four cycles instead of ten, calibrates
+the stages 2.5 cycles apart with no idle cycles, and allows a longer maximum time step, which cut a run
+at tt from 40.0 to 31.7 CPU minutes on the same loaded machine (about 20.6 minutes scaled to an
+unloaded core, against the 20-minute aim). The stage bench moved to gear integration for accuracy
+(design failure note on the trapezoidal ringing), which costs about 40% more.
+
+CPU minutes a run, measured on a machine shared with other runs (so on the high side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes a run
+     - Runs in a whole sign-off
+   * - stage (schematic, gear)
+     - 10 to 11
+     - 26 in palpump, 5 extracted in stage
+   * - converter (40 MS/s, tt)
+     - 32
+     - 8
+   * - sha
+     - 1.3 to 1.8
+     - 10, and 10 more for the planted fault
+   * - noise
+     - about 1
+     - 10

@@ -1,0 +1,585 @@
+Crossed corners
+===============
+
+The five locked corners pair slow devices with a low supply and fast devices with a high one. The
+specification's ranges also allow the crossings below, so we ran each block's shortest testbench
+once at each of them, in the 40 MS/s mode (MODE = 1), on 2026-12-20. Every figure comes from the
+schematic (transistors with estimated wire loads) with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 20
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives (res, cap)
+   * - ff_hot_lowvdd
+     - ff
+     - 1.14 V
+     - 85 C
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - 1.14 V
+     - -20 C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 1.26 V
+     - 85 C
+     - wcs
+   * - ff_cold_wcs
+     - ff
+     - 1.26 V
+     - -20 C
+     - wcs
+   * - sf_cold, sf_hot
+     - sf
+     - 1.14 V
+     - -20 C, 85 C
+     - typical
+   * - fs_cold, fs_hot
+     - fs
+     - 1.14 V
+     - -20 C, 85 C
+     - typical
+
+The crossings and the testbenches are listed in ``benches/crossings.toml``. The testbenches are
+``stage`` (the charge-pump stage with its followers, decision latch, bias and clock generator, loaded
+by a second stage), ``sha`` (the sample-and-hold with its bootstrapped input switch) and the
+characterisation decks ``char_bias``, ``char_clockgen``, ``char_comparator`` and ``char_flash2``. Each
+run was one ``signoff sim`` call with its own output folder, for example::
+
+   signoff sim benches/crossings.toml stage --corner sf_cold --at mode=1 --out build/crossings/stage_sf_cold
+
+For a reference we ran the SHA testbench at tt from ``signoff/palpump.toml``, and the four
+characterisation decks at tt from a copy of the crossing file that holds the tt corner alone. These
+tt values appear in brackets in the table. The 53 runs took about 144 CPU-minutes, two at a time.
+The stage runs took 10 to 12 CPU-minutes each and the SHA runs about 1.5.
+
+Limits
+------
+
+The stage's gain, residue deviation and common-mode shift are judged against the specification's
+stage rows, and the SHA's tracking error and hold drift against the project's rows. Hold drift is
+judged at the four hot crossings only, since the figure is ill-conditioned where the held output
+barely moves. The bootstrapped switch misses its stress and junction rows at tt as well, so those
+figures are reported without a new verdict.
+
+Every row marked "plan" is judged against a number of the palpump architecture (its sections on
+timing, the voltage plan and the revision after the first transistor run) and not against a
+specification limit. The plan gives the clock timings as approximate values and gives no tolerance
+for the bias currents, so the bands of 25 % and 20 % around them are our choice. The follower
+reference current of 15 uA is the stage follower's 54 uA (1.8 times the plan's first 30 uA) scaled
+to the 20 um reference device. The comparator's 20 uA is the cell's own design value (three units,
+60 uA of tail current), and rows marked "bench" use the testbench's own criterion.
+
+Results
+-------
+
+Stage and SHA rows are given at every crossing. The characterisation figures are given as their
+spread over the eight crossings, with the worst crossing named where it matters. The comparator deck
+searches the positive thresholds at input common modes of 0.59, 0.69 and 0.78 V, and the negative
+thresholds mirror them exactly because their input widths are swapped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 26 22 16 10
+
+   * - Block
+     - Crossing
+     - Figure
+     - Value
+     - Limit
+     - Pass or fail
+   * - stage
+     - ff_hot_lowvdd
+     - gain
+     - 1.748
+     - 1.70 to 1.95
+     - pass
+   * - stage
+     - ff_hot_lowvdd
+     - residue deviation
+     - 0.140 %
+     - at most 0.2 %
+     - pass
+   * - stage
+     - ff_hot_lowvdd
+     - common-mode shift
+     - 14.9 %
+     - at most 20 %
+     - pass
+   * - stage
+     - ff_hot_lowvdd
+     - memory
+     - 0.21 mV
+     - at most 0.6 mV (plan)
+     - pass
+   * - stage
+     - ff_hot_lowvdd
+     - current-source margin
+     - 78 mV
+     - at least 50 mV (plan)
+     - pass
+   * - stage
+     - ss_cold_bcs
+     - gain
+     - 1.693
+     - 1.70 to 1.95
+     - fail
+   * - stage
+     - ss_cold_bcs
+     - residue deviation
+     - 0.407 %
+     - at most 0.2 %
+     - fail
+   * - stage
+     - ss_cold_bcs
+     - common-mode shift
+     - 15.1 %
+     - at most 20 %
+     - pass
+   * - stage
+     - ss_cold_bcs
+     - memory
+     - 0.81 mV
+     - at most 0.6 mV (plan)
+     - fail
+   * - stage
+     - ss_cold_bcs
+     - current-source margin
+     - -33 mV
+     - at least 50 mV (plan)
+     - fail
+   * - stage
+     - ff_hot_wcs
+     - gain
+     - 1.782
+     - 1.70 to 1.95
+     - pass
+   * - stage
+     - ff_hot_wcs
+     - residue deviation
+     - 0.084 %
+     - at most 0.2 %
+     - pass
+   * - stage
+     - ff_hot_wcs
+     - common-mode shift
+     - 12.9 %
+     - at most 20 %
+     - pass
+   * - stage
+     - ff_hot_wcs
+     - memory
+     - 0.53 mV
+     - at most 0.6 mV (plan)
+     - pass
+   * - stage
+     - ff_hot_wcs
+     - current-source margin
+     - 215 mV
+     - at least 50 mV (plan)
+     - pass
+   * - stage
+     - ff_cold_wcs
+     - gain
+     - 1.776
+     - 1.70 to 1.95
+     - pass
+   * - stage
+     - ff_cold_wcs
+     - residue deviation
+     - 0.057 %
+     - at most 0.2 %
+     - pass
+   * - stage
+     - ff_cold_wcs
+     - common-mode shift
+     - 12.7 %
+     - at most 20 %
+     - pass
+   * - stage
+     - ff_cold_wcs
+     - memory
+     - 0.46 mV
+     - at most 0.6 mV (plan)
+     - pass
+   * - stage
+     - ff_cold_wcs
+     - current-source margin
+     - 202 mV
+     - at least 50 mV (plan)
+     - pass
+   * - stage
+     - sf_cold
+     - gain
+     - 1.744
+     - 1.70 to 1.95
+     - pass
+   * - stage
+     - sf_cold
+     - residue deviation
+     - 0.179 %
+     - at most 0.2 %
+     - pass
+   * - stage
+     - sf_cold
+     - common-mode shift
+     - 13.8 %
+     - at most 20 %
+     - pass
+   * - stage
+     - sf_cold
+     - memory
+     - 0.42 mV
+     - at most 0.6 mV (plan)
+     - pass
+   * - stage
+     - sf_cold
+     - current-source margin
+     - 57 mV
+     - at least 50 mV (plan)
+     - pass
+   * - stage
+     - sf_hot
+     - gain
+     - 1.751
+     - 1.70 to 1.95
+     - pass
+   * - stage
+     - sf_hot
+     - residue deviation
+     - 0.063 %
+     - at most 0.2 %
+     - pass
+   * - stage
+     - sf_hot
+     - common-mode shift
+     - 13.8 %
+     - at most 20 %
+     - pass
+   * - stage
+     - sf_hot
+     - memory
+     - 0.58 mV
+     - at most 0.6 mV (plan)
+     - pass
+   * - stage
+     - sf_hot
+     - current-source margin
+     - 67 mV
+     - at least 50 mV (plan)
+     - pass
+   * - stage
+     - fs_cold
+     - gain
+     - 1.717
+     - 1.70 to 1.95
+     - pass
+   * - stage
+     - fs_cold
+     - residue deviation
+     - 0.157 %
+     - at most 0.2 %
+     - pass
+   * - stage
+     - fs_cold
+     - common-mode shift
+     - 13.7 %
+     - at most 20 %
+     - pass
+   * - stage
+     - fs_cold
+     - memory
+     - 0.69 mV
+     - at most 0.6 mV (plan)
+     - fail
+   * - stage
+     - fs_cold
+     - current-source margin
+     - 2 mV
+     - at least 50 mV (plan)
+     - fail
+   * - stage
+     - fs_hot
+     - gain
+     - 1.730
+     - 1.70 to 1.95
+     - pass
+   * - stage
+     - fs_hot
+     - residue deviation
+     - 0.152 %
+     - at most 0.2 %
+     - pass
+   * - stage
+     - fs_hot
+     - common-mode shift
+     - 13.8 %
+     - at most 20 %
+     - pass
+   * - stage
+     - fs_hot
+     - memory
+     - 1.04 mV
+     - at most 0.6 mV (plan)
+     - fail
+   * - stage
+     - fs_hot
+     - current-source margin
+     - 7 mV
+     - at least 50 mV (plan)
+     - fail
+   * - sha
+     - ff_hot_lowvdd
+     - tracking error
+     - 0.031 mV
+     - at most 0.6 mV
+     - pass
+   * - sha
+     - ss_cold_bcs
+     - tracking error
+     - 0.359 mV
+     - at most 0.6 mV
+     - pass
+   * - sha
+     - ff_hot_wcs
+     - tracking error
+     - 0.005 mV
+     - at most 0.6 mV
+     - pass
+   * - sha
+     - ff_cold_wcs
+     - tracking error
+     - 0.030 mV
+     - at most 0.6 mV
+     - pass
+   * - sha
+     - sf_cold
+     - tracking error
+     - 0.220 mV
+     - at most 0.6 mV
+     - pass
+   * - sha
+     - sf_hot
+     - tracking error
+     - 0.201 mV
+     - at most 0.6 mV
+     - pass
+   * - sha
+     - fs_cold
+     - tracking error
+     - 0.301 mV
+     - at most 0.6 mV
+     - pass
+   * - sha
+     - fs_hot
+     - tracking error
+     - 0.231 mV
+     - at most 0.6 mV
+     - pass
+   * - sha
+     - ff_hot_lowvdd
+     - hold drift
+     - 0.038 mV
+     - at most 0.25 mV
+     - pass
+   * - sha
+     - ff_hot_wcs
+     - hold drift
+     - 0.084 mV
+     - at most 0.25 mV
+     - pass
+   * - sha
+     - sf_hot
+     - hold drift
+     - 0.144 mV
+     - at most 0.25 mV
+     - pass
+   * - sha
+     - fs_hot
+     - hold drift
+     - 0.090 mV
+     - at most 0.25 mV
+     - pass
+   * - sha
+     - all eight, worst ss_cold_bcs
+     - switch stress margin
+     - -79.1 to -47.7 mV (tt -61.9)
+     - at least 0 mV
+     - fail, as at tt
+   * - sha
+     - all eight, worst ff_hot_wcs
+     - junction margin, whole run
+     - -267 to -173 mV (tt -213)
+     - at least 0 mV
+     - fail, as at tt
+   * - sha
+     - all eight, worst ff_hot_wcs
+     - junction forward bias after start-up
+     - 48.5 to 101 mV (tt 60.2)
+     - reported
+     - reported
+   * - sha
+     - all eight
+     - start-up cycles
+     - 1 (tt 1)
+     - at most 3 (bench)
+     - pass
+   * - bias
+     - all eight
+     - follower reference current (VBP, 0.9 V drain)
+     - 13.7 to 16.2 uA (tt 15.0)
+     - 15 uA +-20 % (plan)
+     - pass
+   * - bias
+     - all eight
+     - comparator reference current (VBC, 0.3 V drain)
+     - 18.7 to 22.0 uA (tt 20.4)
+     - 20 uA +-20 % (cell)
+     - pass
+   * - clockgen
+     - all eight
+     - run
+     - exit 1, deck error (tt too)
+     - exit 0
+     - fail
+   * - clockgen
+     - ss_cold_bcs
+     - non-overlap
+     - 0.61 ns (tt 0.45)
+     - 0.4 ns +-25 % (plan)
+     - fail
+   * - clockgen
+     - fs_cold
+     - non-overlap
+     - 0.52 ns (tt 0.45)
+     - 0.4 ns +-25 % (plan)
+     - fail
+   * - clockgen
+     - fs_hot
+     - non-overlap
+     - 0.53 ns (tt 0.45)
+     - 0.4 ns +-25 % (plan)
+     - fail
+   * - clockgen
+     - the other five
+     - non-overlap
+     - 0.34 to 0.49 ns
+     - 0.4 ns +-25 % (plan)
+     - pass
+   * - clockgen
+     - all eight
+     - early-copy lead
+     - 0.27 to 0.35 ns (tt 0.31)
+     - 0.3 ns +-25 % (plan)
+     - pass
+   * - clockgen
+     - all eight
+     - reset pulse
+     - 0.67 to 0.91 ns (tt 0.82)
+     - 0.8 ns +-25 % (plan)
+     - pass
+   * - comparator
+     - all eight, CM 0.59 to 0.78 V
+     - threshold +75 mV
+     - 67 to 96 mV (tt 77 to 89)
+     - 75 +-70 mV (plan)
+     - pass
+   * - comparator
+     - all eight, CM 0.59 to 0.78 V
+     - threshold +150 mV
+     - 131 to 197 mV (tt 154 to 183)
+     - 150 +-70 mV (plan)
+     - pass
+   * - comparator
+     - all eight, CM 0.59 to 0.78 V
+     - threshold 0 mV
+     - within +-0.05 mV (tt too)
+     - 0 +-70 mV (plan)
+     - pass
+   * - comparator
+     - all eight, worst ss_cold_bcs
+     - decision time at 5 mV overdrive, worst of the three threshold versions
+     - 0.56 ns (tt 0.39)
+     - at most 0.6 ns (plan)
+     - pass
+   * - comparator
+     - all eight
+     - decision held with inputs at a rail
+     - held, full swing
+     - held (bench)
+     - pass
+   * - flash2
+     - all eight
+     - outer thresholds
+     - +-161 to +-190 mV (tt +-177)
+     - +-150 +-70 mV (plan)
+     - pass
+   * - flash2
+     - all eight
+     - middle threshold
+     - within +-0.02 mV (tt too)
+     - 0 +-70 mV (plan)
+     - pass
+   * - flash2
+     - all eight
+     - outputs that flip in hold
+     - 0
+     - 0 (bench)
+     - pass
+
+Failures and likely causes
+--------------------------
+
+Only the stage at ss_cold_bcs misses a specification row. Every other miss is against a plan number
+or is a testbench fault.
+
+- **Stage at ss_cold_bcs.** The gain is 1.693 and the residue deviation 0.41 %. The pump factor u is
+  2.26, the highest of the eight (2.19 to 2.25 elsewhere), most likely because the bcs capacitors
+  are 10 % smaller while the parasitics on A and on the inner plates are not, so the gain drops. At
+  1.14 V and -20 C node A averages 0.35 V and the follower output reaches 1.05 V, which leaves the
+  current source 33 mV out of saturation at the top of the swing. The follower's gain falls there
+  (A_sf = 0.945), which bends the residue. The settling time constant of 1.89 ns also gives 0.81 mV
+  of memory. This is the headroom problem of the locked slow corners, made worse by the smaller
+  capacitors.
+- **Stage at fs_cold and fs_hot.** The specification rows pass, but the current-source margin is
+  only 2 and 7 mV and the memory is 0.69 and 1.04 mV. The follower and its current source are PMOS,
+  so a slow PMOS raises Vsg and the output (1.01 and 0.97 V at the top) and lowers the follower's gm
+  (settling time constant 1.88 and 2.00 ns). The residue deviation of 0.15 to 0.16 % leaves little
+  room for mismatch.
+- **char_clockgen fails to run at every crossing and at tt.** In the edge loop of the deck, ngspice
+  does not expand ``{$line}b`` in the word list of the inner ``foreach edge``. It looks for a
+  variable named ``lineb``, prints "lineb: no such variable" and leaves those two entries empty, and
+  signoff counts the error as a failed run. The phase timings are printed before that loop and are
+  the values in the table. The edge maximum leaves out the complement lines, although their edges
+  are measured and printed. The deck now sets the complement names in variables before the loop. A
+  run at fs_hot after the fix completes with an edge time of at most 163 ps and a complement skew of
+  at most 9.5 ps; the other crossings were not run again.
+- **Non-overlap at ss_cold_bcs, fs_cold and fs_hot.** The gap between the phases is 0.52 to 0.61 ns,
+  against about 0.4 ns in the plan and 0.45 ns at tt. It is largest at the crossings with a slow
+  PMOS (ss and fs), most likely through the series PMOS pull-up of the non-overlap NOR gates. It
+  costs about 0.2 ns of a 12.5 ns phase, and it is a miss only against our 25 % band.
+- **SHA switch stress and junctions.** The stress margin is -48 to -79 mV and junctions are forward
+  biased by up to 267 mV over the whole run (49 to 101 mV after start-up). At tt the same figures
+  are -62 mV and 213 mV (60 mV after start-up). These rows are known misses and get no new verdict
+  here.
+
+The comparator passes, although its decision time reaches 0.56 ns at ss_cold_bcs against 0.6 ns. The
+flash and the bias pass at every crossing, and so do the SHA's tracking and hold rows wherever they
+are judged. The SHA's hold drift at ss_cold_bcs reads 35 mV, the ill-conditioned case mentioned
+above, and was not judged.
+
+Not run
+-------
+
+- The 10 MS/s mode (MODE = 0) at any crossing.
+- Mismatch samples, the extracted stage, the converter, the noise bench and the model at the
+  crossings. The zero thresholds of the comparator and the flash are exact here only because no
+  mismatch was drawn.
+- The four locked corners other than tt, for reference.
+- A second run of any bench. Each value comes from one run.

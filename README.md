@@ -11,51 +11,57 @@ palpump is an 8-bit, 40 MS/s pipelined ADC core for the I/Q baseband of a low-po
  back end -> CAL[9:1], FDP, FDN -> stages (input short and forced DAC code)
 ```
 
-Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cmim and rppd. The calibration and the weighting are done by the converter bench's post script for now. The back end RTL, the real-number model and the stage layout are not built yet (see `signoff/pending`).
+Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cmim and rppd. The stage is also drawn by a klayout.db script (`layout/stage.py`) and judged on its own, extracted, in `signoff/stage.toml`. The calibration and the weighting are done by the converter bench's post script for now. The back end RTL and the real-number model are not built yet (see `signoff/pending`).
 
 ## Results
 
-All figures come from the schematic (transistors with estimated wire loads, no layout yet), from runs of `signoff sim` on 2026-12-19 on the committed netlists. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
+Figures come from the schematic (transistors with estimated wire loads) unless a row says extracted. The stage and SHA figures are from `signoff sim` runs of 2026-12-20 on the committed netlists, the noise and most converter figures from the sign-off run of 2026-12-20 (a clean clone on eight cores, shared with other runs; 105 minutes). That run's converter deck still had rppd reference lines, which stopped two of its eight runs (ss_hot at 40 MS/s, tt at 10 MS/s) with "timestep too small"; the lines are now plain resistors, and those two conditions come from development runs of the final deck, named in the table. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Calibrated SNDR, tt, 40 MS/s, -1 dBFS at 31/64 fs | 46.5 dB (30.1 dB uncalibrated) | at least 44 dB | converter bench, whole core, schematic, development run of 2026-12-19 |
-| Calibrated SNDR, tt, 10 MS/s | 46.7 dB (33.7 dB uncalibrated) | at least 44 dB | converter bench, same run set |
-| Power, tt, 40 MS/s | 0.85 mW | at most 2.4 mW | converter bench (VDD times its mean current, plus IREF times VDD) |
-| Power, tt, 10 MS/s | 0.24 mW | at most 0.8 mW | converter bench |
-| Stage gain, 40 MS/s | 1.688 (ss_cold) to 1.769 (ff_hot), not met at ss_cold and ss_hot | 1.70 to 1.95 | stage bench, schematic, `signoff sim` of 2026-12-19 |
-| Stage gain, 10 MS/s | 1.782 (ss_cold) to 1.815 | 1.70 to 1.95 | stage bench, same run (ss_cold: a separate run of the same deck, the `signoff sim` run timed out there on a loaded machine) |
-| Stage gain, tt, 8 mismatch samples a mode | 1.737 to 1.821 | 1.70 to 1.95 | stage bench, same run |
-| Residue deviation, 40 MS/s | 0.109% (ff_hot) to 0.691% (ss_hot), not met at tt and the slow corners | at most 0.2% FS | stage bench, same run |
-| Residue deviation, 10 MS/s | 0.014% (ff_hot) to 0.617% (ss_cold), not met at the slow corners | at most 0.2% FS | stage bench, same run (ss_cold as above) |
-| Output common-mode shift | 12.7% to 15.8%, both modes, every corner | at most 20% | stage bench, same run (ss_cold at 10 MS/s as above) |
-| Input-referred noise at 85 C | 0.167 to 0.180 LSB rms, both modes, every corner | at most 0.3 LSB rms | noise bench, estimate from .noise plus kT/C, schematic, same day |
+| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 48.0 dB (tt, 30.1 dB uncalibrated), 48.0 dB (ss_cold), 48.0 dB (ff_cold), 48.1 dB (ff_hot), SSHOT_ROW | at least 44 dB | converter bench, whole core, schematic |
+| Calibrated SNDR, tt, 10 MS/s | TT0_ROW | at least 44 dB | converter bench, development run of the final deck |
+| Calibrated SNDR, tt, 40 MS/s, 2 mismatch samples | 47.7 dB and 48.3 dB | at least 44 dB | converter bench, schematic |
+| Power, tt, 40 MS/s | 1.23 mW | at most 2.4 mW | converter bench (VDD times its mean current, plus IREF times VDD) |
+| Power, tt, 10 MS/s | P10_ROW | at most 0.8 mW | converter bench, development run of the final deck |
+| Digital full scale, 40 MS/s | -0.06 dBFS (ff) to +0.32 dBFS (ss_cold), +0.07 dBFS at tt; a -1 dBFS tone spans codes 15 to 241 at tt | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench |
+| Stage gain, 40 MS/s | 1.713 (ss_cold) to 1.764 (ff_hot) | 1.70 to 1.95 | stage bench, schematic |
+| Stage gain, 10 MS/s | 1.794 to 1.801 | 1.70 to 1.95 | stage bench, schematic |
+| Stage gain, drawn stage, 40 MS/s | 1.775 (ss_cold) to 1.834 (tt) | 1.70 to 1.95 | stage bench, extracted, `signoff run signoff/stage.toml` of 2026-12-20 |
+| Residue deviation, 40 MS/s | 0.049% (ff_hot) to 0.322% (ss_cold); 0.221% at ss_hot and 0.322% at ss_cold miss | at most 0.2% FS | stage bench, schematic |
+| Residue deviation, 10 MS/s | 0.019% (ff_hot) to 0.364% (ss_hot); ss_hot misses | at most 0.2% FS | stage bench, schematic |
+| Output common-mode shift | 12.8% to 15.4%, both modes, every corner | at most 20% | stage bench, schematic |
+| Stage under mismatch, tt, 8 samples a mode | gain 1.736 to 1.808, residue deviation 0.058% to 0.163%, common-mode shift 13.7% to 14.3% | rows above | stage bench, schematic, sign-off run of 2026-12-20 |
+| SHA tracking, full-scale tone near Nyquist | at most 0.50 mV (ss_hot, 40 MS/s) | at most 0.6 mV | SHA bench, schematic |
+| SHA hold drift, ff_hot | 0.072 mV (40 MS/s), 0.187 mV (10 MS/s) | at most 0.25 mV | SHA bench, schematic |
+| SHA switch stress | 56 to 97 mV above VDD, every corner; not met | at most VDD | SHA bench, schematic |
+| SHA junctions | forward-biased by 71 to 259 mV; not met | none forward-biased | SHA bench, schematic |
+| Input-referred noise at 85 C | 0.152 to 0.166 LSB rms, both modes, every corner | at most 0.3 LSB rms | noise bench, estimate from .noise plus kT/C, schematic, sign-off run of 2026-12-20 |
 
-The converter at the other corners, 40 MS/s, from the CI run of 2026-12-19 (schematic): 48.2 dB at ff_cold, 45.8 dB at ff_hot, 41.6 dB at ss_hot and 39.9 dB at ss_cold, so the row at every corner is not met at the slow corners; power there is 0.74 to 0.99 mW. Under mismatch at tt, sample 2 gives 47.5 dB and sample 1 stopped with "timestep too small" and gave no figure, so that row is open. Stage memory, headroom and the parasitics are in the design review table.
-
-The datasheet (`doc/datasheet.rst`) has the ports, the timing table and the plots. The design review table and the design failure notes are in `doc/`.
+The drawn stage is 184.5 um by 99.3 um (18,321 um2). It passes DRC and LVS, but its extracted run shows a residue offset and memory that the schematic does not, so the core's rows still run the schematic (design failure note on the extracted stage). The note on crossed corners in `doc/` has each block's shortest bench at the crossings the specification's ranges allow; there the stage misses its gain and residue rows at ss with bcs passives. The datasheet in `doc/` has the ports, the timing table, the results and the plots; the design review table and the design failure notes are in `doc/` too.
 
 ## Setting up and running
 
-The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, and pytest for the tests.
+The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine, and KLayout, Magic and netgen for the drawn stage. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, and pytest for the tests; `doc/plots.py` also needs Matplotlib.
 
-Convert a -1 dBFS tone with the whole core at the typical corner and print its figures (about an hour on one core; `MODE=0` for 10 MS/s, `CORNER=` for another corner):
+Convert a -1 dBFS tone with the whole core at the typical corner and print its figures (about half an hour on one core; `MODE=0` for 10 MS/s, `CORNER=` for another corner):
 
     make convert
 
-Run the tests as CI does (pytest, then the whole sign-off run, well over an hour on eight cores):
+Run the tests as CI does (pytest, the stage layout, then the whole sign-off run of both configurations; 105 minutes on eight cores shared with other runs, the design failure note on simulation time has the budget):
 
     make test
 
-`make stage` and `make noise` run one bench at the typical corner. `make corners` converts in both modes at every corner, which CI does not.
+`make stage`, `make sha` and `make noise` run one bench at the typical corner, and `make layout` draws the stage into `build/`. `make corners` converts in both modes at every corner and `make crossings` runs each block's shortest bench at the crossed corners; CI runs neither.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: `stage`, `comparator`, `dlatch`, `sha`, `flash2`, `bias`, `clockgen`, and the top `palpump_core` |
-| `benches/` | ngspice decks and their post scripts (`stage`, `converter`, `noise`), and characterisation decks of single blocks (`char_*`) |
+| `cells/` | one SPICE subcircuit a block: `stage`, `follower`, `comparator`, `dlatch`, `sha`, `flash2`, `bias`, `clockgen`, and the top `palpump_core` |
+| `layout/` | the klayout.db script that draws the stage |
+| `benches/` | ngspice decks and their post scripts (`stage`, `sha`, `converter`, `noise`), characterisation decks of single blocks (`char_*`), and the crossed-corner configuration |
 | `palpump/` | measurement code: residue fit, calibration and codes, SNDR, noise integration |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the core, and the drawn stage), the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failure notes, plot generator |
-| `tests/` | pytest tests of the measurement code and of the benches' schedules |
+| `tests/` | pytest tests of the measurement code and of the benches' schedules, and the planted faults |
