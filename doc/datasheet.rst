@@ -101,9 +101,8 @@ Results
 
 Stage figures come from `signoff sim` runs of the stage bench on 2026-12-20 (schematic), the SHA figures
 from runs of the SHA bench the same day (schematic), and the converter and noise figures from the
-sign-off run of 2026-12-20 (schematic). That run's converter deck still had rppd reference lines,
-which stopped the runs at ss_hot (40 MS/s) and at tt (10 MS/s) with "timestep too small"; the lines
-are now plain resistors, and those two figures come from development runs of the final deck. The mismatch figures are eight samples a mode at tt (stage) and
+sign-off run of 2026-12-20 (schematic), except the converter figures, which come from `signoff sim`
+runs of the final converter deck the same day (schematic). The mismatch figures are eight samples a mode at tt (stage) and
 two at tt (converter). Calibrated figures carry the uncalibrated figure beside them.
 
 .. list-table::
@@ -113,19 +112,19 @@ two at tt (converter). Calibrated figures carry the uncalibrated figure beside t
      - Value
      - Limit
    * - Calibrated SNDR, 40 MS/s, -1 dBFS near 19 MHz
-     - 48.0 dB at tt (30.1 dB uncalibrated), 48.0 dB (ss_cold, 29.3), 48.0 dB (ff_cold, 31.0), 48.1 dB (ff_hot, 30.4), DS_SSHOT
+     - 47.9 dB at tt (30.1 dB uncalibrated), 45.4 dB (ss_hot, 28.9), 48.3 dB (ss_cold, 29.3), 48.3 dB (ff_cold, 31.1), 48.1 dB (ff_hot, 30.4)
      - at least 44 dB
    * - Calibrated SNDR, tt, 10 MS/s
-     - DS_TT0
+     - not measured on the final deck (its run was still going when this was written)
      - at least 44 dB
    * - Calibrated SNDR, tt, 40 MS/s, mismatch
-     - 47.7 dB and 48.3 dB (two samples)
+     - 47.6 dB and 47.3 dB (two samples)
      - at least 44 dB
    * - Power, tt
-     - 1.23 mW at 40 MS/s, DS_P10 at 10 MS/s
+     - 1.23 mW at 40 MS/s; 10 MS/s not measured on the final deck
      - at most 2.4 mW and 0.8 mW
    * - Digital full scale (a -1 dBFS tone)
-     - +0.07 dBFS at tt (codes 15 to 241), +0.32 dBFS at ss_cold, -0.06 dBFS at ff_cold, -0.08 dBFS at ff_hot
+     - +0.07 dBFS at tt (codes 15 to 241), +0.37 dBFS at ss_hot, +0.31 dBFS at ss_cold, -0.06 dBFS at ff_cold, -0.08 dBFS at ff_hot
      - within 0.5 dB at tt
    * - Stage gain, 40 MS/s
      - 1.713 (ss_cold), 1.718 (ss_hot), 1.747 (tt), 1.757 (ff_cold), 1.764 (ff_hot)
@@ -169,11 +168,11 @@ ss_cold in the 40 MS/s mode), and node A averages 0.28 to 0.33 V in amplify. The
 follower keeps 82 mV (tt) to 188 mV (ff_hot) of saturation margin at the top of the swing, but none at
 the slow corners (-2 mV at ss_hot, -7 mV at ss_cold).
 
-At 40 MS/s and tt the reference inputs sink 6.2 uA (VRP), 13.5 uA (VCMD) and 9.6 uA (VRN) on average. With
+At 40 MS/s and tt the reference inputs sink 6.1 uA (VRP), 13.6 uA (VCMD) and 9.5 uA (VRN) on average. With
 the bench's reference network (100 ohm buffers, 20 ohm lines, 43 pF of MIM on VRP, VCMD and VRN) VRP - VRN
-moves by at most 3.8 mV at the DAC edges and by 0.18 to 0.25 mV at the sampling instants. Stage 1's
-input common mode, set by the SHA, is 0.79 V at tt and 0.85 V at ss_cold, where the stage bench's
-fixed point of the later stages gives 0.85 V and 0.90 V.
+moves by at most 3.8 mV at the DAC edges and by 0.19 to 0.24 mV at the sampling instants. Stage 1's
+input common mode, set by the SHA, is 0.79 V at tt and 0.72 to 0.85 V over the corners run, where the
+stage bench's fixed point of the later stages gives 0.85 V at tt and 0.90 V at ss_cold.
 
 Rows still open, with their best figures, are listed in ``signoff/pending``: the residue deviation at
 the slow corners, the converter under mismatch, the SHA switch's voltage and junction rules, the
@@ -228,5 +227,5 @@ stage run of the sign-off run of 2026-12-20). The lines at +-1.2 mV mark the 0.2
 
 .. image:: converter_spectrum.png
 
-Calibrated spectrum of the 64-point record at tt and 40 MS/s (converter bench, schematic, converter run at tt of the sign-off run of 2026-12-20).
+Calibrated spectrum of the 64-point record at tt and 40 MS/s (converter bench, schematic, converter run at tt of 2026-12-20 on the final deck).
 The two plots are made by ``doc/plots.py`` from a stage run folder and a converter run folder.

@@ -101,12 +101,12 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
      - A -1 dBFS tone spans codes 27 to 229: the SHA's gain of 0.89 is not in the code scale.
      - function over range
      - The code scale is u_nom times the SHA's nominal gain (2.15 x 0.89).
-     - Converter bench at tt, 40 MS/s: the -1 dBFS tone spans codes 14 to 242 and the digital full scale is -0.01 dBFS (within 0.5 dB); the spread over corners is in the datasheet (CI run of 2026-12-20). A test holds the scale to a known answer.
+     - Converter bench at tt, 40 MS/s: the -1 dBFS tone spans codes 15 to 241 and the digital full scale is +0.07 dBFS (within 0.5 dB); over the corners run it spans -0.08 to +0.37 dBFS (datasheet; `signoff sim` runs of 2026-12-20). A test holds the scale to a known answer.
    * - R9
      - A converter mismatch sample stopped with "timestep too small" at the bench's reference node.
      - binding row
      - The references come from a buffer's 100 ohm through rppd lines to 11 to 43 pF of MIM decoupling at the core.
-     - The ripple of VRP - VRN at the sampling instants is 0.18 to 0.25 mV. In the sign-off run of 2026-12-20 both mismatch samples complete (47.7 dB and 48.3 dB), so conversion_mismatch is met; the same run stopped at ss_hot and at tt in the 10 MS/s mode on the rppd reference line, which is now a plain resistor (design failure note on the converter timestep).
+     - The ripple of VRP - VRN at the sampling instants is 0.18 to 0.25 mV. Both mismatch samples now complete (47.6 dB and 47.3 dB on the final deck, `signoff sim` runs of 2026-12-20), so conversion_mismatch is met. A longer step limit then stopped two runs at vrpbuf, which the 10 MS/s mode avoids by keeping the earlier limit (design failure note on the converter timestep).
    * - R10
      - Converter runs take about 26 CPU minutes each and CI 43 minutes on eight cores.
      - CI limit
@@ -131,7 +131,7 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
      - The stage bench's input common mode is not the converter's fixed point.
      - headroom judged wrongly
      - A replica of the stage's own follower (the cell `follower`) drives the input common mode from node A's common mode at the end of each amplify phase, frozen before the common-mode steps.
-     - The stage bench prints input_cm_v (0.90 V at ss_cold, 40 MS/s) and the converter prints stage1_input_cm_v beside it (CI run of 2026-12-20).
+     - The stage bench prints input_cm_v (0.85 V at tt and 0.90 V at ss_cold, 40 MS/s) and the converter prints stage1_input_cm_v beside it (0.79 V at tt). Stage 1 is driven by the SHA, whose follower sits lower, so the two differ by about 60 mV; the converter does not yet print a later stage's input common mode.
    * - DR14
      - A bootstrapped switch against a terminal-voltage rule it cannot meet.
      - reliability rule

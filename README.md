@@ -15,16 +15,16 @@ Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cm
 
 ## Results
 
-Figures come from the schematic (transistors with estimated wire loads) unless a row says extracted. The stage and SHA figures are from `signoff sim` runs of 2026-12-20 on the committed netlists, the noise and most converter figures from the sign-off run of 2026-12-20 (a clean clone on eight cores, shared with other runs; 105 minutes). That run's converter deck still had rppd reference lines, which stopped two of its eight runs (ss_hot at 40 MS/s, tt at 10 MS/s) with "timestep too small"; the lines are now plain resistors, and those two conditions come from development runs of the final deck, named in the table. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
+Figures come from the schematic (transistors with estimated wire loads) unless a row says extracted. The stage and SHA figures are from `signoff sim` runs of 2026-12-20 on the committed netlists, the noise figures from the sign-off run of 2026-12-20 (a clean clone on eight cores, shared with other runs; 105 minutes), and the converter figures from `signoff sim` runs of the final converter deck the same day. The sign-off run's converter deck had a longer step limit at 10 MS/s, which stopped two of its eight runs with "timestep too small" (design failure note on the converter timestep). Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 48.0 dB (tt, 30.1 dB uncalibrated), 48.0 dB (ss_cold), 48.0 dB (ff_cold), 48.1 dB (ff_hot), SSHOT_ROW | at least 44 dB | converter bench, whole core, schematic |
-| Calibrated SNDR, tt, 10 MS/s | TT0_ROW | at least 44 dB | converter bench, development run of the final deck |
-| Calibrated SNDR, tt, 40 MS/s, 2 mismatch samples | 47.7 dB and 48.3 dB | at least 44 dB | converter bench, schematic |
+| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.9 dB at tt (30.1 dB uncalibrated), 45.4 dB at ss_hot (28.9), 48.3 dB at ss_cold (29.3), 48.3 dB at ff_cold (31.1), 48.1 dB at ff_hot (30.4) | at least 44 dB | converter bench, whole core, schematic |
+| Calibrated SNDR, tt, 10 MS/s | not measured on the final deck: its run was still going when these figures were written | at least 44 dB | converter bench |
+| Calibrated SNDR, tt, 40 MS/s, 2 mismatch samples | 47.6 dB and 47.3 dB | at least 44 dB | converter bench, schematic |
 | Power, tt, 40 MS/s | 1.23 mW | at most 2.4 mW | converter bench (VDD times its mean current, plus IREF times VDD) |
-| Power, tt, 10 MS/s | P10_ROW | at most 0.8 mW | converter bench, development run of the final deck |
-| Digital full scale, 40 MS/s | -0.06 dBFS (ff) to +0.32 dBFS (ss_cold), +0.07 dBFS at tt; a -1 dBFS tone spans codes 15 to 241 at tt | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench |
+| Power, tt, 10 MS/s | not measured on the final deck, as above | at most 0.8 mW | converter bench |
+| Digital full scale, 40 MS/s | -0.08 dBFS (ff_hot) to +0.37 dBFS (ss_hot), +0.07 dBFS at tt; a -1 dBFS tone spans codes 15 to 241 at tt | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench |
 | Stage gain, 40 MS/s | 1.713 (ss_cold) to 1.764 (ff_hot) | 1.70 to 1.95 | stage bench, schematic |
 | Stage gain, 10 MS/s | 1.794 to 1.801 | 1.70 to 1.95 | stage bench, schematic |
 | Stage gain, drawn stage, 40 MS/s | 1.775 (ss_cold) to 1.834 (tt) | 1.70 to 1.95 | stage bench, extracted, `signoff run signoff/stage.toml` of 2026-12-20 |
