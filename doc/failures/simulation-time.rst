@@ -44,3 +44,8 @@ CPU minutes a run, measured on a machine shared with other runs (so on the high 
    * - noise
      - about 1
      - 10
+
+The CI wall time of the sign-off run of 2026-12-20 (a clean clone, both configurations) was 6294 s
+(105 minutes) on eight cores that also carried the crossed-corner runs and development runs. The 26
+stage runs are queued ahead of the eight converter runs, so the converter runs start about 50 minutes
+in. The 60-minute aim is not met.
