@@ -16,9 +16,9 @@ test: pytest layout signoff
 pytest:
 	python3 -m pytest -q
 
-# the drawn stage, from its script, and the stage's circuit without its estimated wire loads, which
-# is what the drawing must match; the core still simulates the schematic with those loads
-layout: build/stage.gds build/stage_drawn.spice
+# the drawn stage, from its script, and the circuit that the drawing must match (the stage with its
+# followers); every configuration simulates the stage extracted from this drawing
+layout: build/stage.gds build/stage_drawn.spice build/stage_extracted.spice
 
 build/stage.gds: layout/stage.py
 	mkdir -p build
@@ -26,8 +26,12 @@ build/stage.gds: layout/stage.py
 
 build/stage_drawn.spice: cells/stage.spice cells/follower.spice
 	mkdir -p build
-	grep -v cparasitic cells/stage.spice > $@
-	cat cells/follower.spice >> $@
+	cat cells/stage.spice cells/follower.spice > $@
+
+# Magic writes each finger as a device of its own; merged, the converter runs about a third faster
+build/stage_extracted.spice: build/stage.gds build/stage_drawn.spice layout/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml stage
+	python3 layout/merge_fingers.py build/extracted/stage.spice $@
 
 # every configuration, each with its own verdict; the drawn stage runs beside the core on two cores,
 # and the target fails if either verdict fails

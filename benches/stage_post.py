@@ -21,6 +21,7 @@ from palpump.waveform import (  # noqa: E402
     column,
     crossings,
     load_table,
+    probe,
     value_at,
 )
 
@@ -33,17 +34,6 @@ CAL_CYCLES = (86, 87)
 CYCLES = 89
 EARLY = 20e-12
 SETTLE_START, SETTLE_SPACING = 3e-9, 1.5e-9
-
-
-def probe(table, name):
-    """A vector by its schematic name, or by the flat name of an extracted netlist (xdut.xhalfp_a)."""
-    try:
-        return column(table, name)
-    except MeasurementError:
-        head, _, rest = name.partition(".")
-        if not rest:
-            raise
-        return column(table, f"{head}.{rest.replace('.', '_')}")
 
 
 def measure(table):

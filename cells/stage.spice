@@ -18,10 +18,13 @@ xcomplo inp inn low_q low_qb psb ps vbc vdd vss comparator wp=3.9u wn=1.1u   ; -
 * SAMPLE SWITCH CONTROL
 * S3 and S4 close after the reset pulse and only with CAL low, so SCAL never fights the previous follower.
 xinvcal cal cal_b vdd vss stage_inv
+* Each rail of a switch pair comes from its own gate on the phase lines, one gate delay after P2
+* ends. An inverter behind the NOR put the PMOS edge, on about 100 fF of drawn wire, at the start
+* of amplify.
 xnorin psb rs cal sample_in vdd vss stage_nor3
-xinvin sample_in sample_in_b vdd vss stage_inv wn=1u wp=2u
+xnandin ps rsb cal_b sample_in_b vdd vss stage_nand3
 xnorcal psb rs cal_b sample_cal vdd vss stage_nor3
-xinvcal2 sample_cal sample_cal_b vdd vss stage_inv wn=1u wp=2u
+xnandcal ps rsb cal sample_cal_b vdd vss stage_nand3
 
 * DECISION AND CALIBRATION OVERRIDE
 * CAL hands the DAC and the latch the forced code in place of the comparators.
@@ -46,11 +49,6 @@ xlatchn force_minus dn dn_b pa pab vdd vss dlatch
 * Top plates on A and Y, so the bottom plate's substrate load lands on X and on the driven node B.
 xc1 a x cap_cmim w=12.86u l=12.86u                     ; 250 fF, so Cp and Cx weigh less at the slow corners
 xc2 y b cap_cmim w=12.86u l=12.86u                     ; 250 fF
-xcwa a vss cparasitic c=1.5f                            ; A wiring, kept short
-xcwx x vss cparasitic c=1.5f
-xcwy y vss cparasitic c=1.5f
-xcbx x vss cparasitic c=2f                              ; bottom plate of C1 to substrate
-xcby b vss cparasitic c=2f                              ; bottom plate of C2 to substrate
 
 * RESET SR
 * Lifts A and B above every input, so the previous follower only has to pull down.
@@ -78,7 +76,6 @@ xs5a b pa dac vss sg13_lv_nmos w=2u l=0.13u
 xs5u dac sel_up vrp vss sg13_lv_nmos w=2u l=0.13u
 xs5m dac sel_mid vcmd vss sg13_lv_nmos w=2u l=0.13u
 xs5d dac sel_dn vrn vss sg13_lv_nmos w=2u l=0.13u
-xcwd dac vss cparasitic c=1f
 
 * S7 SOURCE TO GATE
 * Ties the off follower's source and well to its gate, so its overlap charge forgets the last residue.
@@ -86,7 +83,6 @@ xs7 out a pse pseb vdd vss stage_tg wn=0.5u wp=0.5u
 
 * FOLLOWER
 xfol a out vbp pab vdd vss follower
-xcwo out vss cparasitic c=10f                             ; route to the next stage and its comparators
 .ends stage_half
 
 .subckt stage_tg a b en enb vdd vss wn=1u wp=1u
@@ -106,10 +102,20 @@ xpa mid a vdd vdd sg13_lv_pmos w=3u l=0.13u
 xpb out b mid vdd sg13_lv_pmos w=3u l=0.13u
 .ends stage_nor2
 
+.subckt stage_nand3 a b c out vdd vss
+xna mid1 a vss vss sg13_lv_nmos w=2u l=0.13u
+xnb mid2 b mid1 vss sg13_lv_nmos w=2u l=0.13u
+xnc out c mid2 vss sg13_lv_nmos w=2u l=0.13u
+xpa out a vdd vdd sg13_lv_pmos w=4u l=0.13u             ; the rising edge opens the PMOS of S3 and S4
+xpb out b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpc out c vdd vdd sg13_lv_pmos w=4u l=0.13u
+.ends stage_nand3
+
 .subckt stage_nor3 a b c out vdd vss
-xna out a vss vss sg13_lv_nmos w=1u l=0.13u
-xnb out b vss vss sg13_lv_nmos w=1u l=0.13u
-xnc out c vss vss sg13_lv_nmos w=1u l=0.13u
+* The falling edge opens S3 and S4, and must end before the amplify phase starts.
+xna out a vss vss sg13_lv_nmos w=2u l=0.13u
+xnb out b vss vss sg13_lv_nmos w=2u l=0.13u
+xnc out c vss vss sg13_lv_nmos w=2u l=0.13u
 xpa mid1 a vdd vdd sg13_lv_pmos w=4u l=0.13u
 xpb mid2 b mid1 vdd sg13_lv_pmos w=4u l=0.13u
 xpc out c mid2 vdd sg13_lv_pmos w=4u l=0.13u

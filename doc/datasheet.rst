@@ -6,10 +6,10 @@ palpump is an 8-bit pipelined ADC core for a receiver's I/Q baseband on IHP SG13
 charge-pump stages and a 2-bit flash give 21 raw decisions. The back end weights them after a
 foreground calibration that forces each stage's DAC with its input shorted.
 
-Every converter, noise and SHA figure below comes from the schematic (transistors with estimated wire
-loads). The stage is drawn, and its layout is judged on its own (DRC, LVS and the extracted gain); the
-core still simulates the stage's schematic, for the reason given under Layout. Each figure names the
-run that made it and its netlist.
+The stage is drawn, and every stage figure, the noise estimate, the model's stage runs and the whole
+converter simulate its extraction (capacitance only) with the other blocks on their schematics
+(transistors with estimated wire loads). The model and the back end are SystemVerilog. Each figure
+names the run that made it and whether it comes from the extracted stage, the schematic or the model.
 
 Ports
 -----
@@ -66,44 +66,96 @@ and holds its decision through amplify. The decision latch is transparent during
    :header-rows: 1
 
    * - Signal
-     - Valid or changed
-     - Read or changed at
+     - Valid at the core's pins
+     - Read or changed by the back end
    * - DP, DN of an odd stage
      - from about 1.5 ns into P1 until the next P1 starts
-     - CLK falling edge plus T/4
+     - read on the falling edge of CLK
    * - DP, DN of an even stage, T0 to T2
      - from about 1.5 ns into P2 until the next P2 starts
-     - CLK rising edge plus T/4
-   * - CAL and forced code of an odd stage
-     - held from its sample phase (P2) through its amplify phase (P1)
-     - changed 1.5 ns after CLK falls
-   * - CAL and forced code of an even stage
-     - held from its sample phase (P1) through its amplify phase (P2)
-     - changed 1.5 ns after CLK rises
+     - read on the rising edge of CLK
+   * - CAL1 to CAL9, FDP, FDN
+     - CAL is taken while the stage samples, the forced code while it amplifies
+     - changed on the rising edge of CLK
+   * - CODE
+     -
+     - changes on the rising edge 10.5 cycles after the SHA sample it codes
 
-The 1.5 ns change point lies after the previous amplify phase has ended and inside the reset pulse of
-the stage's own sample phase at every corner. For SHA sample k (taken at the end of P1 of cycle k), an
-odd stage j holds its decision at (k + 2 + (j - 1)/2) T + T/4, an even stage j at (k + 1 + j/2) T + 3T/4,
-and the flash at (k + 6) T + 3T/4.
+For SHA sample k (taken at the end of P1 of cycle k), an odd stage j holds its decision in the P1 of
+cycle k + 2 + (j - 1)/2, an even stage j in the P2 of cycle k + 1 + j/2, and the flash in the P2 of
+cycle k + 6. The back end aligns the 21 decisions of one sample before it weights them.
+
+A change of CAL or the forced code falls inside some stage's sample or amplify phase, so the back end
+drops every conversion that a change overlaps (one for an odd stage, two for an even one) and averages
+only conversions of samples taken wholly after it.
 
 Calibration and code
 --------------------
 
-Stage i is calibrated with its input shorted to VCMX and its code forced to -1, 0 and +1, one cycle
-each, from stage 9 back to stage 1. B(d) is the back end's value from the later stages at setting d.
-The weight is w = (B(-1) - B(+1)) / 2, and the code is 128 + 128 S / (k w1), saturated at 0 and 255,
-where S sums D times weight over the stages plus the flash value. The scale k is u_nom times the
-SHA's nominal gain, 2.15 x 0.89 = 1.91, so that 0.6 V peak-to-peak differential at VINP, VINN spans the
-codes 0 to 255 at tt. The full scale moves with u and the SHA's gain over corners (see Results).
+Stage i is calibrated with its input shorted to VCMX and its code forced to -1, 0 and +1, from stage 9
+back to stage 1, in the bank of the present mode. B(d) is the mean back-end value of the later stages
+and the flash at setting d, with the weights already found. The weight is w = (B(-1) - B(+1)) / 2 and
+the offset B(0). The code is 128 + 128 S / (k w1), rounded and saturated at 0 and 255, where S sums D
+times weight over the stages plus the flash value. The scale k is u_nom times the SHA's nominal gain,
+2.15 x 0.89 = 1.91, so that 0.6 V peak-to-peak differential at VINP, VINN spans the codes 0 to 255 at
+tt. The full scale moves with u and the SHA's gain over corners (see Results).
+
+Each setting is held for 8 + 2^n cycles, of which 2^n conversions are averaged, so a calibration takes
+9 (3 (8 + 2^n) + 1) cycles: 252 cycles (6.3 us at 40 MS/s) for n = 0 and 657 for n = 4. The back end
+(``rtl/``) keeps a bank of weights for each mode and starts both at the weights of an ideal gain-of-two
+pipeline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Back-end port
+     - Direction
+     - Function
+   * - CLK, RST_N
+     - in
+     - the core's clock; asynchronous reset, active low, released on the second rising edge
+   * - MODE
+     - in
+     - selects the weight bank, as at the core
+   * - DP, DN, T
+     - in
+     - the core's decisions and flash code
+   * - CAL_START
+     - in
+     - a one-cycle pulse starts the calibration of the present mode's bank
+   * - CAL_AVG_LOG2[3:0]
+     - in
+     - n, the conversions averaged for each setting are 2^n
+   * - CODE_SCALE[11:0]
+     - in
+     - k, unsigned with 10 fraction bits (1.91 is 1956)
+   * - CAL[9:1], FDP, FDN
+     - out
+     - to the core
+   * - CAL_BUSY, CAL_FAILED
+     - out
+     - a calibration is running; the last one stopped early and left both banks as they were
+   * - CODE[7:0], CODE_VALID
+     - out
+     - the output code; low while calibrating, for 12 cycles after a mode change and 42 cycles after reset
+   * - WEIGHT_SEL[3:0], WEIGHT_BANK, WEIGHT[20:0], OFFSET[20:0]
+     - in, in, out, out
+     - read-back of a stage's weight and offset, registered one edge later; signed, 9 fraction bits,
+       in flash steps (Vref/2)
+
+A mode change during calibration stops it on the second rising edge after MODE changes. CAL, FDP and
+FDN go low, CAL_FAILED is set and neither bank changes, because a run writes its bank only after
+stage 1. A weight that comes out zero, negative or out of range ends a run in the same way. Reset returns
+both banks to the ideal weights. The weighted sum is held with 9 fraction bits of a flash step, so one
+weight step is about 0.001 LSB of the output at tt.
 
 Results
 -------
 
-Stage figures come from `signoff sim` runs of the stage bench on 2026-12-20 (schematic), the SHA figures
-from runs of the SHA bench the same day (schematic), and the converter and noise figures from the
-sign-off run of 2026-12-20 (schematic), except the converter figures, which come from `signoff sim`
-runs of the final converter deck the same day (schematic). The mismatch figures are eight samples a mode at tt (stage) and
-two at tt (converter). Calibrated figures carry the uncalibrated figure beside them.
+The table below gives the main figures from `signoff sim` runs of 2026-12-20 on the committed design.
+The table after it, generated from the values of the sign-off run of the committed design, gives every
+row of the specification at every corner and mode. Calibrated figures carry the uncalibrated figure
+beside them.
 
 .. list-table::
    :header-rows: 1
@@ -111,72 +163,68 @@ two at tt (converter). Calibrated figures carry the uncalibrated figure beside t
    * - Figure
      - Value
      - Limit
-   * - Calibrated SNDR, 40 MS/s, -1 dBFS near 19 MHz
-     - 47.9 dB at tt (30.1 dB uncalibrated), 45.4 dB (ss_hot, 28.9), 48.3 dB (ss_cold, 29.3), 48.3 dB (ff_cold, 31.1), 48.1 dB (ff_hot, 30.4)
-     - at least 44 dB
-   * - Calibrated SNDR, tt, 10 MS/s
-     - not measured on the final deck (its run was still going when this was written)
-     - at least 44 dB
-   * - Calibrated SNDR, tt, 40 MS/s, mismatch
-     - 47.6 dB and 47.3 dB (two samples)
-     - at least 44 dB
-   * - Power, tt
-     - 1.23 mW at 40 MS/s; 10 MS/s not measured on the final deck
-     - at most 2.4 mW and 0.8 mW
-   * - Digital full scale (a -1 dBFS tone)
-     - +0.07 dBFS at tt (codes 15 to 241), +0.37 dBFS at ss_hot, +0.31 dBFS at ss_cold, -0.06 dBFS at ff_cold, -0.08 dBFS at ff_hot
-     - within 0.5 dB at tt
+     - Source
    * - Stage gain, 40 MS/s
-     - 1.713 (ss_cold), 1.718 (ss_hot), 1.747 (tt), 1.757 (ff_cold), 1.764 (ff_hot)
+     - 1.737 (tt), 1.692 (ss_cold), 1.757 (ff_hot)
      - 1.70 to 1.95
+     - stage bench, extracted
    * - Stage gain, 10 MS/s
-     - 1.794 to 1.801 at every corner
+     - 1.792 (tt), 1.797 (ss_cold), 1.778 (ff_hot)
      - 1.70 to 1.95
-   * - Stage gain, tt, mismatch
-     - 1.736 to 1.755 (40 MS/s) and 1.791 to 1.808 (10 MS/s), 8 samples a mode
-     - 1.70 to 1.95
-   * - Stage gain, drawn stage (extracted), 40 MS/s
-     - 1.834 (tt), 1.784 (ss_hot), 1.775 (ss_cold), 1.809 (ff_hot), 1.821 (ff_cold), from the sign-off run of the drawn stage
-     - 1.70 to 1.95
+     - stage bench, extracted
    * - Residue deviation, 40 MS/s
-     - 0.075% (tt), 0.049% (ff_hot), 0.051% (ff_cold), 0.221% (ss_hot), 0.322% (ss_cold)
+     - 0.115% (tt), 0.345% (ss_cold), 0.060% (ff_hot)
      - at most 0.2% FS
+     - stage bench, extracted
    * - Residue deviation, 10 MS/s
-     - 0.146% (tt), 0.019% (ff_hot), 0.042% (ff_cold), 0.364% (ss_hot), 0.137% (ss_cold)
+     - 0.088% (tt), 0.103% (ss_cold), 0.032% (ff_hot)
      - at most 0.2% FS
-   * - Residue deviation, tt, mismatch
-     - 0.058% to 0.161% (40 MS/s) and 0.068% to 0.163% (10 MS/s)
-     - at most 0.2% FS
+     - stage bench, extracted
    * - Output common-mode shift
-     - 12.8% to 15.4%, both modes, every corner (13.7% to 14.3% under mismatch)
+     - 18.3% and 19.5% (tt, 40 and 10 MS/s), 16.2% and 18.3% (ss_cold), 19.6% and 19.4% (ff_hot)
      - at most 20%
+     - stage bench, extracted
    * - Stage memory, 40 MS/s
-     - 0.50 mV (tt), 0.16 to 0.18 mV (fast corners), 1.80 mV (ss_cold), 2.47 mV (ss_hot)
+     - 1.56 mV (tt), 3.42 mV (ss_cold), 0.80 mV (ff_hot)
      - 0.6 mV (plan)
+     - stage bench, extracted
    * - SHA tracking error, full-scale tone near Nyquist
-     - at most 0.50 mV (ss_hot, 40 MS/s), 0.13 mV at tt
+     - 0.13 mV at tt, at most 0.50 mV (ss_hot, 40 MS/s)
      - 0.6 mV (project row)
+     - SHA bench, schematic
    * - SHA hold drift, ff_hot
      - 0.072 mV (40 MS/s), 0.187 mV (10 MS/s)
      - 0.25 mV (project row)
-   * - Input-referred noise at 85 C (estimate from .noise plus kT/C)
-     - 0.152 to 0.166 LSB rms, both modes, every corner
-     - at most 0.3 LSB rms
+     - SHA bench, schematic
+   * - Calibrated SNDR, model, 40 MS/s, 4096 points
+     - 46.6 dB at tt (26.6 dB uncalibrated), 45.1 dB at ss_cold, 40.7 dB at ss_hot; SFDR 62.9 dB at tt
+     - at least 44 dB at the slow corners; SFDR 60 dB (stretch)
+     - model bench, stage parameters from the extracted stage of an earlier revision
+   * - Model against transistors, stage gain
+     - 0.91% (tt), 3.03% (ss_cold), 3.88% (ss_hot)
+     - at most 1%
+     - model bench
+   * - Back end
+     - logic bench 0 failures in 17 cases (141 checks); 0 unknown outputs after reset; recorded transistor calibration reproduced exactly
+     - 0 failures, 0 unknown outputs
+     - Icarus, RTL with the model
+   * - Back end, OpenROAD flow at 25 ns
+     - 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate); 15,418 cells, 246,582 um2
+     - no violation, no negative slack
+     - stock flow, routed
 
-The stage's input common mode follows the converter's fixed point (0.85 V at tt and 0.90 V at
-ss_cold in the 40 MS/s mode), and node A averages 0.28 to 0.33 V in amplify. The current source of the
-follower keeps 82 mV (tt) to 188 mV (ff_hot) of saturation margin at the top of the swing, but none at
-the slow corners (-2 mV at ss_hot, -7 mV at ss_cold).
+CONVERTER_ROWS
 
-At 40 MS/s and tt the reference inputs sink 6.1 uA (VRP), 13.6 uA (VCMD) and 9.5 uA (VRN) on average. With
-the bench's reference network (100 ohm buffers, 20 ohm lines, 43 pF of MIM on VRP, VCMD and VRN) VRP - VRN
-moves by at most 3.8 mV at the DAC edges and by 0.19 to 0.24 mV at the sampling instants. Stage 1's
-input common mode, set by the SHA, is 0.79 V at tt and 0.72 to 0.85 V over the corners run, where the
-stage bench's fixed point of the later stages gives 0.85 V at tt and 0.90 V at ss_cold.
+.. include:: results_table.rst
 
-Rows still open, with their best figures, are listed in ``signoff/pending``: the residue deviation at
-the slow corners, the converter under mismatch, the SHA switch's voltage and junction rules, the
-extracted stage in the core, and the model, back end and their rows, which are not built yet.
+The stage's input common mode follows the converter's fixed point (0.88 V at tt and 0.93 V at
+ss_cold in the 40 MS/s mode), and node A averages 0.31 to 0.35 V in amplify. The follower's current
+source keeps 54 mV (tt) to 169 mV (ff_hot) of saturation margin at the top of the swing, but none at
+ss_cold (-31 mV). The extracted Cp and Cx read 35 to 36 fF and 18 fF by charge conservation.
+
+Rows still open, with their best figures, are listed in ``signoff/pending``: the stage's gain and
+residue deviation at the slow corners, the SHA switch's voltage and junction rules, and the model's SNDR
+and agreement at the slow corners.
 
 Power by block
 --------------
@@ -210,12 +258,13 @@ Layout
 The stage as drawn by ``layout/stage.py`` (the script writes this picture beside the GDS). The four
 250 fF capacitors sit in the middle of a 4 x 4 array of cap_cmim units with twelve dummies. Each half's
 switches on A, X, Y and B stand beside the array, with A, X, Y and B routed locally, and the
-comparators and stage logic run in the row above. The cell is 184.5 um by 99.3 um (18,321 um2). It
-passes the kit's KLayout DRC deck and LVS against the stage's circuit less its estimated wire loads
-(sign-off run of 2026-12-20). The extraction puts 9.7 fF on A, 8.4 fF on X, 8.1 fF on Y and 10.1 fF on
-B of each half. The extracted stage shows a residue offset and memory that the schematic does not
-(about 160 fF of wire on the early phase lines and the stage inputs is the suspected cause), so the
-core's rows still run the schematic.
+comparators and stage logic run in the row above, with the shared channel between their rows. The
+stage inputs keep empty tracks on both sides. The cell is 189.3 um by 113.8 um (21,545 um2). It passes
+the kit's KLayout DRC deck and LVS against the stage's circuit with its followers (`signoff run
+signoff/stage.toml --only drc,lvs,pex` of 2026-12-20). The extraction puts about 10 fF on A, 8 fF on X
+and Y and 10 fF on B of each half, 60 fF on each stage input and about 100 fF on each early phase line.
+Magic's netlist lists every finger as a device; ``layout/merge_fingers.py`` merges them back into one
+instance each, with every capacitor kept, for the simulations.
 
 Plots
 -----

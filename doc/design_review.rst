@@ -112,6 +112,16 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
      - CI limit
      - Four start-up cycles instead of ten, no idle cycles between calibrated stages, a longer maximum time step.
      - A converter run at tt took 32 CPU minutes against 40 for the old deck on the same loaded machine (ratio 0.79), about 20.6 minutes scaled to an unloaded core. The sign-off run of 2026-12-20 on a clean clone took 105 minutes on eight cores shared with other runs, against the 60-minute aim: the 26 stage runs, now with gear integration, are queued ahead of the eight converter runs. Open.
+   * - R11
+     - Run extracted, the stage gave a -46 mV residue offset, 1.58% deviation and 6.4 mV of memory: S3 and S4 opened 1.26 ns after the sampling edge, after amplify had started, because their gate lines carry about 160 fF of drawn wire.
+     - binding rows
+     - Each rail of S3, S4 and SCAL from its own gate on the phase lines (a NAND3 added for the PMOS rail, 2 um NOR pull-downs), wider track pitches, and empty tracks and columns beside the stage inputs.
+     - 16-cycle runs (tt, 40 MS/s, extracted): both rails switch 0.49 ns after the sampling edge, 0.24 ns before amplify, and the offset is under 1.3 mV; the inputs carry 60 fF (design failure note on the extracted stage).
+   * - R12
+     - The drawn wiring on A, X and Y raises u, so the common-mode shift rises from 12.2% (stage without wire) to 19.5% at tt, 10 MS/s, and the gain at ss_cold, 40 MS/s, falls to 1.692.
+     - binding rows
+     - Tried and not kept: C = 300 fF (common-mode shift 17.1% but memory 3.6 mV and deviation 0.254% at tt, 40 MS/s) and C = 300 fF with the follower at 81 uA (Cp rose by 10 fF, no gain at ss_cold). C stays at 250 fF.
+     - Stage runs of 2026-12-20 (extracted): common-mode shift 18.3 to 19.6% at tt, ss_cold and ff_hot, both modes; gain 1.692 at ss_cold, 40 MS/s. Open (signoff/pending).
    * - DR10
      - Raising the follower's gm by current alone costs headroom, by width alone costs gain.
      - binding rows, power

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a stage run's table and a converter run's codes.
+"""Datasheet plots from a stage run's table and a converter run's codes, or from a sign-off run.
 
 Usage: python3 doc/plots.py STAGE_RUN_FOLDER CONVERTER_RUN_FOLDER LABEL
-LABEL names the run in the plot titles (for example "tt, 40 MS/s, schematic, run of 2026-12-19").
+       python3 doc/plots.py SIGNOFF_SPEC_FOLDER LABEL
+LABEL names the run in the plot titles (for example "tt, 40 MS/s, extracted stage, run of 2026-12-20").
+The second form plots SNDR over the corners from the converter and model runs of a sign-off run.
 """
 
 import os
@@ -70,15 +72,59 @@ def spectrum_plot(folder, label, out):
     figure.savefig(out, dpi=90)
 
 
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+
+
+def printed(log_path, name):
+    """A figure printed as 'name = number' in a run's log."""
+    with open(log_path) as handle:
+        for line in handle:
+            key, sep, text = line.partition("=")
+            if sep and key.strip() == name:
+                return float(text.split()[0])
+    raise ValueError(f"{log_path} does not print {name}")
+
+
+def corner_sndr(spec_folder, bench, corner, mode):
+    """SNDR and uncalibrated SNDR of one nominal run of a sign-off run's spec folder, or None."""
+    for mode_text in (f"{mode}", f"{mode}.0"):
+        log = os.path.join(spec_folder, bench, f"{corner}_mode_{mode_text}", "run.log")
+        if os.path.exists(log):
+            return printed(log, "sndr_db"), printed(log, "sndr_uncal_db")
+    return None
+
+
+def corners_plot(spec_folder, label, out):
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    for bench, marker, name in (("converter", "o", "transistors, 64 points"), ("model", "s", "model, 4096 points")):
+        points = [(index, corner_sndr(spec_folder, bench, corner, 1)) for index, corner in enumerate(CORNERS)]
+        points = [(index, value) for index, value in points if value is not None]
+        if not points:
+            raise ValueError(f"{spec_folder} holds no {bench} run in the 40 MS/s mode")
+        axis.plot([i for i, _ in points], [v[0] for _, v in points], marker + "-", label=f"{name}, calibrated")
+        axis.plot([i for i, _ in points], [v[1] for _, v in points], marker + ":", label=f"{name}, uncalibrated")
+    axis.axhline(44, color="grey", lw=0.8)
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("SNDR (dB)")
+    axis.set_title(f"SNDR over corners, 40 MS/s, -1 dBFS near 19 MHz\n{label}", fontsize=10)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
-    if len(sys.argv) != 4:
-        print(__doc__, file=sys.stderr)
-        return 2
-    stage_folder, converter_folder, label = sys.argv[1:]
     here = os.path.dirname(os.path.abspath(__file__))
-    residue_plot(stage_folder, label, os.path.join(here, "stage_residue.png"))
-    spectrum_plot(converter_folder, label, os.path.join(here, "converter_spectrum.png"))
-    return 0
+    if len(sys.argv) == 4:
+        stage_folder, converter_folder, label = sys.argv[1:]
+        residue_plot(stage_folder, label, os.path.join(here, "stage_residue.png"))
+        spectrum_plot(converter_folder, label, os.path.join(here, "converter_spectrum.png"))
+        return 0
+    if len(sys.argv) == 3:
+        spec_folder, label = sys.argv[1:]
+        corners_plot(spec_folder, label, os.path.join(here, "sndr_corners.png"))
+        return 0
+    print(__doc__, file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

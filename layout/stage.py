@@ -24,9 +24,9 @@ S0 = (1.0, 0.3)
 S7 = (0.5, 0.5)
 MUX = (0.5, 1.0)
 INVERTER = (0.5, 1.0)
-DRIVER = (1.0, 2.0)  # xinvin, xinvcal2
 NOR2 = (1.0, 3.0)
-NOR3 = (1.0, 4.0)
+NOR3 = (2.0, 4.0)
+NAND3 = (2.0, 4.0)
 COMPARATOR_HIGH = (1.1, 3.9)  # input pair (wp, wn) of xcomphi, +75 mV
 COMPARATOR_LOW = (3.9, 1.1)  # xcomplo, -75 mV
 CAP_SIDE = 12.86  # xc1, xc2 of each half
@@ -38,7 +38,8 @@ LABEL = {M1: (8, 25), M3: (30, 25)}
 
 # RULES AND PITCHES
 PITCH = 0.51  # between stubs, and from the last strip to the gate contact
-TRACK = 0.44  # channel track pitch on Metal3
+TRACK = 0.5  # switch-block channel track pitch on Metal3
+MAIN_TRACK = 0.88  # main channel track pitch on Metal3
 WELL_GAP = 1.8  # NW.b1, between wells on different nets
 TAP_CLEAR = 0.45  # extra room on either side of a tap in a device row
 TAP_STEP = 8.0
@@ -93,6 +94,12 @@ def tg(name, a, b, en, enb, size):
 
 def inverter(name, a, y, size=INVERTER):
     return [nmos(name + ".xn", y, a, "vss", (size[0], L_MIN, 1)), pmos(name + ".xp", y, a, "vdd", (size[1], L_MIN, 1))]
+
+
+def nand(name, inputs, y, size):
+    chain = ["vss"] + [f"{name}.mid{n}" for n in range(1, len(inputs))] + [y]
+    parts = [nmos(f"{name}.xn{n}", chain[n + 1], a, chain[n], (size[0], L_MIN, 1)) for n, a in enumerate(inputs)]
+    return parts + [pmos(f"{name}.xp{n}", y, a, "vdd", (size[1], L_MIN, 1)) for n, a in enumerate(inputs)]
 
 
 def nor(name, inputs, y, size):
@@ -180,13 +187,15 @@ def centre():
     return (dlatch("xlatchp", "force_plus", "dp", "dp_b")
             + [tg("xmuxpq", "high_q", "force_plus", "cal_b", "cal", MUX) + tg("xmuxpc", "fdp", "force_plus", "cal", "cal_b", MUX)]
             + [inverter("xinvcal", "cal", "cal_b") + nor("xnorin", ["psb", "rs", "cal"], "sample_in", NOR3)
-               + inverter("xinvin", "sample_in", "sample_in_b", DRIVER)]
-            + [nor("xnorcal", ["psb", "rs", "cal_b"], "sample_cal", NOR3) + inverter("xinvcal2", "sample_cal", "sample_cal_b", DRIVER)]
+               + nand("xnandin", ["ps", "rsb", "cal_b"], "sample_in_b", NAND3)]
+            + [nor("xnorcal", ["psb", "rs", "cal_b"], "sample_cal", NOR3) + nand("xnandcal", ["ps", "rsb", "cal"], "sample_cal_b", NAND3)]
             + [nor("xnorz", ["force_plus", "force_minus"], "force_zero", NOR2)]
             + [tg("xmuxmc", "fdn", "force_minus", "cal", "cal_b", MUX) + tg("xmuxmq", "low_qb", "force_minus", "cal_b", "cal", MUX)]
             + dlatch("xlatchn", "force_minus", "dn", "dn_b"))
 
 
+QUIET = {"inp", "inn"}
+QUIET_ROLES = {"ina", "inb"}  # the same nets inside a switch block
 PORTS = "inp inn outp outn dp dn ps psb pse pseb rs rsb pa pab cal fdp fdn vrp vcmd vrn vcmx vbp vbc vdd vss".split()
 
 
@@ -307,6 +316,11 @@ def mos_geometry(drawing, device):
     strips = [(box.left + box.right) / 2 for box in drawing.shapes_of(cell, M1)]
     fingers = drawing.shapes_of(cell, POLY)
     return params, strips, fingers
+
+
+def clear(wanted, taken):
+    """True if no span of wanted comes within 0.4 um of a span in taken."""
+    return all(high + 0.4 < low_taken or high_taken + 0.4 < low for low, high in wanted for low_taken, high_taken in taken)
 
 
 def track_span(xs):
@@ -441,10 +455,12 @@ def switch_plan(drawing, lanes, column_free):
                    key=lambda role: (role not in ("vss", "vdd"), role))
     column_u, u = {}, width + 1.0
     for role in outer:
+        if role in QUIET_ROLES:
+            u += RISER_PITCH  # an empty column on either side of an input
         while not column_free(u):
             u += RISER_PITCH
         column_u[role] = u
-        u += RISER_PITCH
+        u += RISER_PITCH * (2 if role in QUIET_ROLES else 1)
 
     # OUTER TRACKS
     channel_of = {(name, "p"): top for name, (_, top, _) in BLOCKS.items()}
@@ -457,16 +473,25 @@ def switch_plan(drawing, lanes, column_free):
         members = [(role, u) for role, u, _, name, row, face, _ in pins if face == "outer" and channel_of[name, row] == channel]
         roles = sorted({role for role, _ in members}, key=lambda role: min(u for other, u in members if other == role))
         taken = [[], []] if channel == "top" else []
+        hushed_spans = [[], []] if channel == "top" else []
         for role in roles:
             span = track_span([u for other, u in members if other == role] + ([column_u[role]] if role in column_u else []))
-            for index, occupied in enumerate(taken + [[]]):
+            hushed = role in QUIET_ROLES
+            index = -1
+            while True:
+                index += 1
+                if index == len(taken):
+                    taken.append([])
+                    hushed_spans.append([])
                 if channel == "top" and ((role == "out") != (index == 0) or index == 1):
                     continue  # the follower output keeps the first track, with a free one above it
-                if all(span[1] + 0.4 < low or high + 0.4 < span[0] for low, high in occupied):
+                beside = [other for other in (index - 1, index + 1) if 0 <= other < len(taken)]
+                if clear([span], taken[index]) and all(clear([span], taken[other] if hushed else hushed_spans[other])
+                                                       for other in beside):
                     break
-            if index == len(taken):
-                taken.append([])
             taken[index].append(span)
+            if hushed:
+                hushed_spans[index].append(span)
             outer_y[role, channel] = (start + step * index, span)
     floor = edges["lower", "p"] + heights["lower", "p"] + 1.0
     lowest = min(y for (_, channel), (y, _) in outer_y.items() if channel == "middle")
@@ -670,20 +695,29 @@ def build():
         twin = f"{mirror[prefix]}.{rest}" if prefix in mirror else None
         groups.append([net, twin] if twin in routed else [net])
     groups.sort(key=lambda group: min(spread[net][0] for net in group))
-    tracks, track_of = [], {}
+    # The stage inputs keep both neighbouring tracks empty along their span. Their coupling to the
+    # switch controls kicked the two inputs unequally while S3 and S4 opened.
+    tracks, quiet, track_of = [], [], {}
     for group in groups:
         wanted = [spread[net] for net in group]
-        for index, taken in enumerate(tracks + [[]]):
-            if all(high + 0.4 < low_taken or high_taken + 0.4 < low for low, high in wanted for low_taken, high_taken in taken):
+        hushed = any(net in QUIET for net in group)
+        index = 0
+        while True:
+            if index == len(tracks):
+                tracks.append([])
+                quiet.append([])
+            beside = [other for other in (index - 1, index + 1) if 0 <= other < len(tracks)]
+            if clear(wanted, tracks[index]) and all(clear(wanted, tracks[other] if hushed else quiet[other]) for other in beside):
                 break
-        if index == len(tracks):
-            tracks.append([])
+            index += 1
         tracks[index] += wanted
+        if hushed:
+            quiet[index] += wanted
         track_of.update({net: index for net in group})
     channel_bottom = lower_top + 0.8
-    channel_top = channel_bottom + TRACK * len(tracks) + 0.2
+    channel_top = channel_bottom + MAIN_TRACK * len(tracks) + 0.2
     upper_bottom = channel_top + 0.7
-    track_y = {net: channel_bottom + 0.2 + TRACK * index for net, index in track_of.items()}
+    track_y = {net: channel_bottom + 0.2 + MAIN_TRACK * index for net, index in track_of.items()}
     upper_rail = upper_bottom + upper_height + 0.7
 
     # DEVICES

@@ -74,3 +74,14 @@ def edge_in_each_cycle(edges, period, cycles, start, stop):
         elif len(inside) > 1:
             raise MeasurementError(f"cycle {cycle} has {len(inside)} edges where one is expected")
     return picked
+
+
+def probe(table, name):
+    """A vector by its schematic name, or by the flat name of an extracted netlist (xdut.xhalfp_a)."""
+    try:
+        return column(table, name)
+    except MeasurementError:
+        head, _, rest = name.partition(".")
+        if not rest:
+            raise
+        return column(table, f"{head}.{rest.replace('.', '_')}")

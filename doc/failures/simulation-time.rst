@@ -49,3 +49,34 @@ The CI wall time of the sign-off run of 2026-12-20 (a clean clone, both configur
 (105 minutes) on eight cores that also carried the crossed-corner runs and development runs. The 26
 stage runs are queued ahead of the eight converter runs, so the converter runs start about 50 minutes
 in. The 60-minute aim is not met.
+
+Third round (2026-12-20). The core now simulates the drawn stage. Magic writes each finger of a
+multi-finger device as a MOS of its own (244 instances in the stage against 162 devices drawn), and the
+extracted converter at tt had passed 36 CPU minutes when it was stopped, against 19.1 for the
+schematic on the same day. ``layout/merge_fingers.py`` puts the fingers of each device back into one
+instance with its ng, widths and junctions summed, keeping every capacitor; a 16-cycle stage run
+takes 98 s against 128 s and agrees at the end of amplify to 0.03 mV. The back end's flow and the model
+bench are new.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes a run (machine shared with other runs)
+     - Runs in a whole sign-off
+   * - stage (extracted, fingers apart)
+     - 9.6 at tt, 40 MS/s
+     - 26 in palpump, 5 in stage
+   * - converter (schematic stage)
+     - 19.1 at tt, 40 MS/s
+     - 8
+   * - model
+     - 2.7 to 3.2
+     - 10, and 2 more for the planted fault
+   * - flow
+     - 51 (28.5 minutes on two threads)
+     - 1
+   * - logic, reset
+     - under 0.1
+     - 1 each, and 1 more for the planted fault
+

@@ -11,7 +11,7 @@ palpump is an 8-bit, 40 MS/s pipelined ADC core for the I/Q baseband of a low-po
  back end -> CAL[9:1], FDP, FDN -> stages (input short and forced DAC code)
 ```
 
-Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cmim and rppd. The stage is also drawn by a klayout.db script (`layout/stage.py`) and judged on its own, extracted, in `signoff/stage.toml`. The calibration and the weighting are done by the converter bench's post script for now. The back end RTL and the real-number model are not built yet (see `signoff/pending`).
+Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cmim and rppd. The stage is drawn by a klayout.db script (`layout/stage.py`), and every stage row, the noise estimate, the model's stage runs and the whole converter simulate its extraction. The back end (`rtl/`) is synthesisable SystemVerilog that aligns the decisions, runs the foreground calibration, keeps a weight bank for each mode and codes the output; it is taken through the kit's stock OpenROAD flow by `flow/run.py`. A real-number model of the pipeline in SystemVerilog (`model/`) takes its stage and SHA parameters from clocked transistor runs at each corner and converts long records with the back end's own calibration.
 
 ## Results
 
@@ -42,26 +42,29 @@ The drawn stage is 184.5 um by 99.3 um (18,321 um2). It passes DRC and LVS, but 
 
 ## Setting up and running
 
-The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine, and KLayout, Magic and netgen for the drawn stage. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, and pytest for the tests; `doc/plots.py` also needs Matplotlib.
+The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic and netgen for the drawn stage, Icarus Verilog for the model and the back end's benches, Yosys (with read_slang built in), OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` for the back end's flow, Python 3 with NumPy, and pytest for the tests; `doc/plots.py` also needs Matplotlib.
 
 Convert a -1 dBFS tone with the whole core at the typical corner and print its figures (about half an hour on one core; `MODE=0` for 10 MS/s, `CORNER=` for another corner):
 
     make convert
 
-Run the tests as CI does (pytest, the stage layout, then the whole sign-off run of both configurations; 105 minutes on eight cores shared with other runs, the design failure note on simulation time has the budget):
+Run the tests as CI does (pytest, the stage layout, then the whole sign-off run of both configurations; the design failure note on simulation time has each bench's CPU minutes and the wall time):
 
     make test
 
-`make stage`, `make sha` and `make noise` run one bench at the typical corner, and `make layout` draws the stage into `build/`. `make corners` converts in both modes at every corner and `make crossings` runs each block's shortest bench at the crossed corners; CI runs neither.
+`make stage`, `make sha` and `make noise` run one bench at the typical corner, and `make layout` draws the stage into `build/` with its extracted netlist. `make corners` converts in both modes at every corner and `make crossings` runs each block's shortest bench at the crossed corners; CI runs neither.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `stage`, `follower`, `comparator`, `dlatch`, `sha`, `flash2`, `bias`, `clockgen`, and the top `palpump_core` |
-| `layout/` | the klayout.db script that draws the stage |
-| `benches/` | ngspice decks and their post scripts (`stage`, `sha`, `converter`, `noise`), characterisation decks of single blocks (`char_*`), and the crossed-corner configuration |
-| `palpump/` | measurement code: residue fit, calibration and codes, SNDR, noise integration |
+| `layout/` | the klayout.db script that draws the stage, and the step that merges the fingers of its extracted devices |
+| `rtl/` | the back end in SystemVerilog, one module a file, top `palpump_backend` |
+| `model/` | the real-number model of the SHA, the stages and the flash, top `palpump_model` |
+| `flow/` | the back end's script and settings for the stock OpenROAD flow |
+| `benches/` | ngspice decks and their post scripts (`stage`, `sha`, `converter`, `noise`), the model bench and its decks (`model`), the back end's logic bench and reset test, characterisation decks of single blocks (`char_*`), and the crossed-corner configuration |
+| `palpump/` | measurement code: residue fit, calibration and codes, SNDR, noise integration, model fits |
 | `signoff/` | the sign-off configurations (the core, and the drawn stage), the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failure notes, plot generator |
-| `tests/` | pytest tests of the measurement code and of the benches' schedules, and the planted faults |
+| `tests/` | pytest tests of the measurement code, the back end and the flow's parsers, the recorded calibration case, and the planted faults |
