@@ -213,7 +213,25 @@ beside them.
      - no violation, no negative slack
      - stock flow, routed
 
-CONVERTER_ROWS
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Source
+   * - Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs, 64 points
+     - 47.2 dB at tt (28.3 dB uncalibrated), 42.5 dB at ss_cold (26.5 dB)
+     - at least 44 dB
+     - converter bench, whole core, drawn stage extracted, in-run calibration with one conversion a setting
+   * - Power, tt, 40 MS/s
+     - 1.88 mW (VDD times its mean current, plus IREF times VDD); 1.61 mW at ss_cold
+     - at most 2.4 mW
+     - converter bench, drawn stage extracted
+   * - Digital full scale (a -1 dBFS tone)
+     - -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold
+     - within 0.5 dB at tt
+     - converter bench
 
 .. include:: results_table.rst
 

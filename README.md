@@ -15,30 +15,27 @@ Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cm
 
 ## Results
 
-Figures come from the schematic (transistors with estimated wire loads) unless a row says extracted. The stage and SHA figures are from `signoff sim` runs of 2026-12-20 on the committed netlists, the noise figures from the sign-off run of 2026-12-20 (a clean clone on eight cores, shared with other runs; 105 minutes), and the converter figures from `signoff sim` runs of the final converter deck the same day. The sign-off run's converter deck had a longer step limit at 10 MS/s, which stopped two of its eight runs with "timestep too small" (design failure note on the converter timestep). Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
+Figures come from `signoff sim` runs of 2026-12-20 on the committed design: the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench (stage parameters from an earlier revision of the drawn stage), the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from the sign-off run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.9 dB at tt (30.1 dB uncalibrated), 45.4 dB at ss_hot (28.9), 48.3 dB at ss_cold (29.3), 48.3 dB at ff_cold (31.1), 48.1 dB at ff_hot (30.4) | at least 44 dB | converter bench, whole core, schematic |
-| Calibrated SNDR, tt, 10 MS/s | not measured on the final deck: its run was still going when these figures were written | at least 44 dB | converter bench |
-| Calibrated SNDR, tt, 40 MS/s, 2 mismatch samples | 47.6 dB and 47.3 dB | at least 44 dB | converter bench, schematic |
-| Power, tt, 40 MS/s | 1.23 mW | at most 2.4 mW | converter bench (VDD times its mean current, plus IREF times VDD) |
-| Power, tt, 10 MS/s | not measured on the final deck, as above | at most 0.8 mW | converter bench |
-| Digital full scale, 40 MS/s | -0.08 dBFS (ff_hot) to +0.37 dBFS (ss_hot), +0.07 dBFS at tt; a -1 dBFS tone spans codes 15 to 241 at tt | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench |
-| Stage gain, 40 MS/s | 1.713 (ss_cold) to 1.764 (ff_hot) | 1.70 to 1.95 | stage bench, schematic |
-| Stage gain, 10 MS/s | 1.794 to 1.801 | 1.70 to 1.95 | stage bench, schematic |
-| Stage gain, drawn stage, 40 MS/s | 1.775 (ss_cold) to 1.834 (tt) | 1.70 to 1.95 | stage bench, extracted, `signoff run signoff/stage.toml` of 2026-12-20 |
-| Residue deviation, 40 MS/s | 0.049% (ff_hot) to 0.322% (ss_cold); 0.221% at ss_hot and 0.322% at ss_cold miss | at most 0.2% FS | stage bench, schematic |
-| Residue deviation, 10 MS/s | 0.019% (ff_hot) to 0.364% (ss_hot); ss_hot misses | at most 0.2% FS | stage bench, schematic |
-| Output common-mode shift | 12.8% to 15.4%, both modes, every corner | at most 20% | stage bench, schematic |
-| Stage under mismatch, tt, 8 samples a mode | gain 1.736 to 1.808, residue deviation 0.058% to 0.163%, common-mode shift 13.7% to 14.3% | rows above | stage bench, schematic, sign-off run of 2026-12-20 |
+| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.2 dB at tt (28.3 dB uncalibrated); 42.5 dB at ss_cold misses | at least 44 dB | converter bench, extracted stage |
+| Power, tt, 40 MS/s | 1.88 mW | at most 2.4 mW | converter bench, extracted stage |
+| Digital full scale, 40 MS/s | -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
+| Stage gain, 40 MS/s | 1.737 (tt), 1.757 (ff_hot); 1.692 at ss_cold misses | 1.70 to 1.95 | stage bench, extracted |
+| Stage gain, 10 MS/s | 1.778 to 1.797 (tt, ss_cold, ff_hot) | 1.70 to 1.95 | stage bench, extracted |
+| Residue deviation, 40 MS/s | 0.115% (tt), 0.060% (ff_hot); 0.345% at ss_cold misses | at most 0.2% FS | stage bench, extracted |
+| Residue deviation, 10 MS/s | 0.032% to 0.103% | at most 0.2% FS | stage bench, extracted |
+| Output common-mode shift | 16.2% to 19.6%, both modes (tt, ss_cold, ff_hot) | at most 20% | stage bench, extracted |
 | SHA tracking, full-scale tone near Nyquist | at most 0.50 mV (ss_hot, 40 MS/s) | at most 0.6 mV | SHA bench, schematic |
 | SHA hold drift, ff_hot | 0.072 mV (40 MS/s), 0.187 mV (10 MS/s) | at most 0.25 mV | SHA bench, schematic |
-| SHA switch stress | 56 to 97 mV above VDD, every corner; not met | at most VDD | SHA bench, schematic |
-| SHA junctions | forward-biased by 71 to 259 mV; not met | none forward-biased | SHA bench, schematic |
-| Input-referred noise at 85 C | 0.152 to 0.166 LSB rms, both modes, every corner | at most 0.3 LSB rms | noise bench, estimate from .noise plus kT/C, schematic, sign-off run of 2026-12-20 |
+| SHA switch stress and junctions | 56 to 97 mV above VDD, junctions forward-biased by 47 to 259 mV; not met | at most VDD, none forward-biased | SHA bench, schematic |
+| Calibrated SNDR, model, 40 MS/s, 4096 points | 46.6 dB at tt (SFDR 62.9 dB), 45.1 dB at ss_cold; 40.7 dB at ss_hot misses | at least 44 dB at the slow corners | model bench |
+| Model against transistors, stage gain | 0.91% at tt; 3.0% (ss_cold) and 3.9% (ss_hot) miss | at most 1% | model bench |
+| Back end logic bench, reset test | 0 failures in 17 cases; 0 unknown outputs after reset | 0, 0 | Icarus, RTL around the model |
+| Back end through the OpenROAD flow, 25 ns | 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate) | no violation, no negative slack | stock flow, routed |
 
-The drawn stage is 184.5 um by 99.3 um (18,321 um2). It passes DRC and LVS, but its extracted run shows a residue offset and memory that the schematic does not, so the core's rows still run the schematic (design failure note on the extracted stage). The note on crossed corners in `doc/` has each block's shortest bench at the crossings the specification's ranges allow; there the stage misses its gain and residue rows at ss with bcs passives. The datasheet in `doc/` has the ports, the timing table, the results and the plots; the design review table and the design failure notes are in `doc/` too.
+The drawn stage is 189.3 um by 113.8 um (21,545 um2) and passes DRC and LVS. The note on crossed corners in `doc/` has each block's shortest bench at the crossings the specification's ranges allow, on the schematic stage of the previous revision. The datasheet in `doc/` has the ports, the timing, the back end's registers, the results and the plots; the design review table and the design failure notes are in `doc/` too. The CI wall time is recorded in the design failure note on simulation time.
 
 ## Setting up and running
 
