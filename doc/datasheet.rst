@@ -247,7 +247,10 @@ and agreement at the slow corners.
 Power by block
 --------------
 
-At tt and 40 MS/s the core draws 1.23 mW (converter bench). The parts measured on their own:
+At tt and 40 MS/s the core draws 1.88 mW with the drawn stage extracted (converter bench, run of
+2026-12-20), against 1.23 mW with the schematic stage the same day. The difference is the drawn wiring
+that the phase and switch-control lines charge in every stage (about 100 fF a line, about 9 pF switched
+at 40 MHz in all). The parts measured on their own:
 
 .. list-table::
    :header-rows: 1
@@ -264,9 +267,9 @@ At tt and 40 MS/s the core draws 1.23 mW (converter bench). The parts measured o
    * - bias generator and IREF
      - 50 uW
      - bias characterisation deck, schematic
-   * - nine stages, their comparators and the flash
-     - about 740 uW
-     - the remainder
+   * - nine stages, their comparators, wiring and the flash
+     - about 1.39 mW
+     - the remainder, drawn stage extracted
 
 Layout
 ------
@@ -289,10 +292,18 @@ Plots
 
 .. image:: stage_residue.png
 
-Stage residue and its deviation from the least-squares fit at tt and 40 MS/s (stage bench, schematic,
-stage run of the sign-off run of 2026-12-20). The lines at +-1.2 mV mark the 0.2% limit.
+Stage residue and its deviation from the least-squares fit at tt and 40 MS/s (stage bench, drawn stage
+extracted, `signoff sim` run of 2026-12-20). The lines at +-1.2 mV mark the 0.2% limit.
 
 .. image:: converter_spectrum.png
 
-Calibrated spectrum of the 64-point record at tt and 40 MS/s (converter bench, schematic, converter run at tt of 2026-12-20 on the final deck).
-The two plots are made by ``doc/plots.py`` from a stage run folder and a converter run folder.
+Calibrated spectrum of the 64-point record at tt and 40 MS/s (converter bench, whole core with the drawn
+stage extracted, `signoff sim` run of 2026-12-20).
+
+.. image:: sndr_corners.png
+
+Calibrated and uncalibrated SNDR over the corners at 40 MS/s, from the converter bench (transistors,
+drawn stage extracted, 64 points) and from the model bench (4096 points), both from the sign-off run
+named in its title.
+
+The plots are made by ``doc/plots.py`` from run folders.
