@@ -152,7 +152,9 @@ weight step is about 0.001 LSB of the output at tt.
 Results
 -------
 
-The table below gives the main figures from `signoff sim` runs of 2026-12-20 on the committed design.
+The tables below give the main figures of the committed design: the stage's, the converter's, the
+model's and the back end's from the sign-off run of 2026-12-20 on a clean clone, the SHA's from
+`signoff sim` runs the same day.
 The table after it, generated from the values of the sign-off run of the committed design, gives every
 row of the specification at every corner and mode. Calibrated figures carry the uncalibrated figure
 beside them.
@@ -165,27 +167,27 @@ beside them.
      - Limit
      - Source
    * - Stage gain, 40 MS/s
-     - 1.737 (tt), 1.692 (ss_cold), 1.757 (ff_hot)
+     - 1.744 (tt), 1.702 (ss_hot), 1.702 (ss_cold), 1.757 (ff_hot)
      - 1.70 to 1.95
      - stage bench, extracted
    * - Stage gain, 10 MS/s
-     - 1.792 (tt), 1.797 (ss_cold), 1.778 (ff_hot)
+     - 1.798 (tt), 1.805 (ss_hot), 1.803 (ss_cold), 1.778 (ff_hot)
      - 1.70 to 1.95
      - stage bench, extracted
    * - Residue deviation, 40 MS/s
-     - 0.115% (tt), 0.345% (ss_cold), 0.060% (ff_hot)
+     - 0.112% (tt), 0.438% (ss_hot), 0.322% (ss_cold), 0.060% (ff_hot)
      - at most 0.2% FS
      - stage bench, extracted
    * - Residue deviation, 10 MS/s
-     - 0.088% (tt), 0.103% (ss_cold), 0.032% (ff_hot)
+     - 0.087% (tt), 0.087% (ss_hot), 0.088% (ss_cold), 0.032% (ff_hot)
      - at most 0.2% FS
      - stage bench, extracted
    * - Output common-mode shift
-     - 18.3% and 19.5% (tt, 40 and 10 MS/s), 16.2% and 18.3% (ss_cold), 19.6% and 19.4% (ff_hot)
+     - 17.7% and 18.9% (tt, 40 and 10 MS/s), 16.5% and 17.5% (ss_hot), 15.6% and 17.7% (ss_cold), 19.6% and 19.4% (ff_hot), 19.5% and 20.4% (ff_cold)
      - at most 20%
      - stage bench, extracted
    * - Stage memory, 40 MS/s
-     - 1.56 mV (tt), 3.42 mV (ss_cold), 0.80 mV (ff_hot)
+     - 1.47 mV (tt), 4.39 mV (ss_hot), 3.43 mV (ss_cold), 0.80 mV (ff_hot)
      - 0.6 mV (plan)
      - stage bench, extracted
    * - SHA tracking error, full-scale tone near Nyquist
@@ -197,11 +199,11 @@ beside them.
      - 0.25 mV (project row)
      - SHA bench, schematic
    * - Calibrated SNDR, model, 40 MS/s, 4096 points
-     - 46.6 dB at tt (26.6 dB uncalibrated), 45.1 dB at ss_cold, 40.7 dB at ss_hot; SFDR 62.9 dB at tt
+     - 47.0 dB at tt (26.4 dB uncalibrated, SFDR 64.5 dB), 46.2 dB at ss_cold, 43.6 dB at ss_hot, 47.0 and 47.4 dB at the fast corners
      - at least 44 dB at the slow corners; SFDR 60 dB (stretch)
-     - model bench, stage parameters from the extracted stage of an earlier revision
-   * - Model against transistors, stage gain
-     - 0.91% (tt), 3.03% (ss_cold), 3.88% (ss_hot)
+     - model bench, sign-off run
+   * - Model against transistors, stage gain, 40 MS/s
+     - 0.52% (tt), 2.21% (ss_cold), 2.96% (ss_hot), 0.41% and 0.50% (fast corners); at 10 MS/s 0.79% at tt (`signoff sim` run after the sign-off run, whose 10 MS/s model runs stopped in the SHA fit)
      - at most 1%
      - model bench
    * - Back end
@@ -221,17 +223,25 @@ beside them.
      - Limit
      - Source
    * - Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs, 64 points
-     - 47.2 dB at tt (28.3 dB uncalibrated), 42.5 dB at ss_cold (26.5 dB)
+     - 47.2 dB at tt (28.3 dB uncalibrated), 47.8 dB at ff_hot (27.6), 47.9 dB at ff_cold (28.4), 42.5 dB at ss_cold (26.5); the ss_hot run stopped with "timestep too small" at the reference buffer
      - at least 44 dB
-     - converter bench, whole core, drawn stage extracted, in-run calibration with one conversion a setting
-   * - Power, tt, 40 MS/s
-     - 1.88 mW (VDD times its mean current, plus IREF times VDD); 1.61 mW at ss_cold
-     - at most 2.4 mW
-     - converter bench, drawn stage extracted
+     - converter bench, whole core, drawn stage extracted, in-run calibration with one conversion a setting, sign-off run
+   * - Calibrated SNDR, tt, 40 MS/s, mismatch
+     - 46.6 dB and 46.4 dB (two samples)
+     - at least 44 dB
+     - converter bench, sign-off run
+   * - Calibrated SNDR, tt, 10 MS/s
+     - 16.2 dB (15.7 dB uncalibrated); the cause is open (design failure note on the 10 MS/s converter)
+     - at least 44 dB
+     - converter bench, sign-off run
+   * - Power, tt
+     - 1.88 mW at 40 MS/s, 0.68 mW at 10 MS/s (VDD times its mean current, plus IREF times VDD); 1.61 to 2.20 mW over the corners at 40 MS/s
+     - at most 2.4 mW and 0.8 mW
+     - converter bench, sign-off run
    * - Digital full scale (a -1 dBFS tone)
-     - -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold
+     - -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold, -0.38 and -0.40 dBFS at the fast corners
      - within 0.5 dB at tt
-     - converter bench
+     - converter bench, sign-off run
 
 .. include:: results_table.rst
 
@@ -240,9 +250,9 @@ ss_cold in the 40 MS/s mode), and node A averages 0.31 to 0.35 V in amplify. The
 source keeps 54 mV (tt) to 169 mV (ff_hot) of saturation margin at the top of the swing, but none at
 ss_cold (-31 mV). The extracted Cp and Cx read 35 to 36 fF and 18 fF by charge conservation.
 
-Rows still open, with their best figures, are listed in ``signoff/pending``: the stage's gain and
-residue deviation at the slow corners, the SHA switch's voltage and junction rules, and the model's SNDR
-and agreement at the slow corners.
+Rows still open, with their best figures, are listed in ``signoff/pending``: the stage's residue
+deviation and the converter's SNDR at the slow corners, the common-mode shift at ff_cold (10 MS/s), the SHA switch's voltage and junction rules, and
+the model's SNDR and agreement at the slow corners.
 
 Power by block
 --------------
@@ -304,6 +314,6 @@ stage extracted, `signoff sim` run of 2026-12-20).
 
 Calibrated and uncalibrated SNDR over the corners at 40 MS/s, from the converter bench (transistors,
 drawn stage extracted, 64 points) and from the model bench (4096 points), both from the sign-off run
-named in its title.
+named in its title. The transistor run at ss_hot stopped, so that point is missing.
 
 The plots are made by ``doc/plots.py`` from run folders.

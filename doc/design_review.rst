@@ -118,10 +118,10 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
      - Each rail of S3, S4 and SCAL from its own gate on the phase lines (a NAND3 added for the PMOS rail, 2 um NOR pull-downs), wider track pitches, and empty tracks and columns beside the stage inputs.
      - 16-cycle runs (tt, 40 MS/s, extracted): both rails switch 0.49 ns after the sampling edge, 0.24 ns before amplify, and the offset is under 1.3 mV; the inputs carry 60 fF (design failure note on the extracted stage).
    * - R12
-     - The drawn wiring on A, X and Y raises u, so the common-mode shift rises from 12.2% (stage without wire) to 19.5% at tt, 10 MS/s, and the gain at ss_cold, 40 MS/s, falls to 1.692.
+     - The drawn wiring on A, X and Y raises u, so the common-mode shift rises from 12.2% (stage without wire) to 18.9% at tt, 10 MS/s, and the gain at the slow corners, 40 MS/s, falls to 1.70.
      - binding rows
      - Tried and not kept: C = 300 fF (common-mode shift 17.1% but memory 3.6 mV and deviation 0.254% at tt, 40 MS/s) and C = 300 fF with the follower at 81 uA (Cp rose by 10 fF, no gain at ss_cold). C stays at 250 fF.
-     - Stage runs of 2026-12-20 (extracted): common-mode shift 18.3 to 19.6% at tt, ss_cold and ff_hot, both modes; gain 1.692 at ss_cold, 40 MS/s. Open (signoff/pending).
+     - Sign-off run of 2026-12-20 (extracted): common-mode shift 15.6 to 19.6%, both modes; gain 1.702 at ss_hot and ss_cold, 40 MS/s (1.692 at ss_cold on the per-finger netlist, within the solver's scatter). The margins are thin (signoff/pending).
    * - DR10
      - Raising the follower's gm by current alone costs headroom, by width alone costs gain.
      - binding rows, power

@@ -86,11 +86,19 @@ def printed(log_path, name):
 
 
 def corner_sndr(spec_folder, bench, corner, mode):
-    """SNDR and uncalibrated SNDR of one nominal run of a sign-off run's spec folder, or None."""
+    """SNDR and uncalibrated SNDR of one nominal run of a sign-off run's spec folder.
+
+    None where the run is missing or printed no SNDR (a run that stopped), which the plot leaves out.
+    """
     for mode_text in (f"{mode}", f"{mode}.0"):
-        log = os.path.join(spec_folder, bench, f"{corner}_mode_{mode_text}", "run.log")
-        if os.path.exists(log):
-            return printed(log, "sndr_db"), printed(log, "sndr_uncal_db")
+        folder = os.path.join(spec_folder, bench, f"{corner}_mode_{mode_text}")
+        for name in ("post.log", "command.log", "run.log"):
+            log = os.path.join(folder, name)
+            if os.path.exists(log):
+                try:
+                    return printed(log, "sndr_db"), printed(log, "sndr_uncal_db")
+                except ValueError:
+                    continue
     return None
 
 

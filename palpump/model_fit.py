@@ -238,11 +238,18 @@ def fit_sha(vin, held, previous_vin, previous_decision):
         raise MeasurementError("the SHA fit needs at least ten points")
     if not np.all(np.isfinite(vin + held + previous_vin + previous_decision)):
         raise MeasurementError("an SHA point is missing")
-    matrix = np.column_stack([vin, np.ones_like(vin), vin ** 2, vin ** 3, previous_vin, previous_decision])
+    # A memory term whose regressor does not vary (stage 1's previous decision is the same for every
+    # point when the SHA settles, as at 10 MS/s) is left out at zero rather than failing the fit.
+    columns = [vin, np.ones_like(vin), vin ** 2, vin ** 3]
+    memory_terms = [values for values in (previous_vin, previous_decision) if np.ptp(values) > 0]
+    matrix = np.column_stack(columns + memory_terms)
     solution, _, rank, _ = np.linalg.lstsq(matrix, held, rcond=None)
     if rank < matrix.shape[1]:
         raise MeasurementError("the SHA points do not separate the bow from the memory")
-    gain, offset, second, third, memory, kick = solution
+    gain, offset, second, third = solution[:4]
+    fitted = list(solution[4:])
+    memory = fitted.pop(0) if np.ptp(previous_vin) > 0 else 0.0
+    kick = fitted.pop(0) if np.ptp(previous_decision) > 0 else 0.0
     if gain <= 0:
         raise MeasurementError("the SHA's gain is not positive")
     left = held - matrix @ solution

@@ -161,6 +161,14 @@ def test_fit_sha_tells_memory_from_the_bow():
     assert fit_sha(*sha_run(memory=-0.06))["memory"] == pytest.approx(-0.06, abs=1e-9)
 
 
+def test_fit_sha_leaves_a_constant_decision_out_at_zero():
+    vin, held, previous, decision = sha_run(kick=0.0)
+    fit = fit_sha(vin, held, previous, np.zeros_like(decision))
+    assert fit["kick"] == 0.0 and fit["kick_rms"] == 0.0
+    assert fit["gain"] == pytest.approx(0.82, abs=1e-9)
+    assert fit["memory"] == pytest.approx(0.06, abs=1e-9)
+
+
 def test_fit_sha_rejects_missing_or_too_few_points():
     vin, held, previous, decision = sha_run()
     held[2] = np.nan

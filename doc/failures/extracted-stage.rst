@@ -68,3 +68,19 @@ common-mode shift fell from 20.3% to 13.5% and the gain rose from 1.800 to 1.864
 the core plates, so Cp rises from 31 fF (stage without wire) to 36 fF and Cx from 10 fF to 18 fF. The
 stage inputs, now 60 fF of wire each, load the previous follower, which raises the memory at the slow
 corners. The figures of every corner are in the datasheet.
+
+Merged fingers
+--------------
+
+Magic writes every finger of a drawn device as a MOS of its own (244 instances against 162 devices),
+which made the extracted converter at tt take more than 36 CPU minutes. ``layout/merge_fingers.py``
+puts the fingers back into one instance each with ng, width and junctions summed by net, and keeps every
+capacitor. A merged PMOS and its four fingers give the same current, gm and Cgg at an operating point
+to nine digits, and a 16-cycle stage run agrees at the end of amplify to 0.03 mV while taking 98 s
+against 128 s.
+
+The stage bench's figures still move between the two netlists by about the solver's default tolerance
+(reltol 1e-3, about 1 mV on the outputs): at ss_cold, 40 MS/s, the gain reads 1.692 on the per-finger
+netlist (development run) and 1.702 on the merged one (sign-off run), at tt 1.737 and 1.744, and the
+common-mode shift at tt, 10 MS/s, 19.5% and 18.9%. The gain rows at the slow corners therefore pass
+by less than that scatter.

@@ -15,23 +15,24 @@ Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cm
 
 ## Results
 
-Figures come from `signoff sim` runs of 2026-12-20 on the committed design: the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench (stage parameters from an earlier revision of the drawn stage), the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from the sign-off run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
+Figures come from runs of 2026-12-20: the sign-off run on a clean clone (all but the SHA) and `signoff sim` runs of the SHA bench: the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench (stage parameters from an earlier revision of the drawn stage), the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from the sign-off run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.2 dB at tt (28.3 dB uncalibrated); 42.5 dB at ss_cold misses | at least 44 dB | converter bench, extracted stage |
-| Power, tt, 40 MS/s | 1.88 mW | at most 2.4 mW | converter bench, extracted stage |
+| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.2 dB at tt (28.3 dB uncalibrated), 47.8 and 47.9 dB at the fast corners, 46.6 and 46.4 dB under mismatch; 42.5 dB at ss_cold misses and the ss_hot run stopped | at least 44 dB | converter bench, extracted stage |
+| Calibrated SNDR, tt, 10 MS/s | 16.2 dB; misses, cause open | at least 44 dB | converter bench, extracted stage |
+| Power, tt | 1.88 mW at 40 MS/s, 0.68 mW at 10 MS/s | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
 | Digital full scale, 40 MS/s | -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
-| Stage gain, 40 MS/s | 1.737 (tt), 1.757 (ff_hot); 1.692 at ss_cold misses | 1.70 to 1.95 | stage bench, extracted |
-| Stage gain, 10 MS/s | 1.778 to 1.797 (tt, ss_cold, ff_hot) | 1.70 to 1.95 | stage bench, extracted |
-| Residue deviation, 40 MS/s | 0.115% (tt), 0.060% (ff_hot); 0.345% at ss_cold misses | at most 0.2% FS | stage bench, extracted |
-| Residue deviation, 10 MS/s | 0.032% to 0.103% | at most 0.2% FS | stage bench, extracted |
-| Output common-mode shift | 16.2% to 19.6%, both modes (tt, ss_cold, ff_hot) | at most 20% | stage bench, extracted |
+| Stage gain, 40 MS/s | 1.702 (ss_hot, ss_cold) to 1.757 (ff_hot), 1.744 at tt | 1.70 to 1.95 | stage bench, extracted |
+| Stage gain, 10 MS/s | 1.778 (ff_hot) to 1.805 (ss_hot) | 1.70 to 1.95 | stage bench, extracted |
+| Residue deviation, 40 MS/s | 0.112% (tt), 0.060% (ff_hot); 0.322% at ss_cold and 0.438% at ss_hot miss | at most 0.2% FS | stage bench, extracted |
+| Residue deviation, 10 MS/s | 0.032% (ff_hot) to 0.088% (ss_cold) | at most 0.2% FS | stage bench, extracted |
+| Output common-mode shift | 15.6% (ss_cold, 40 MS/s) to 19.6% (ff_hot, 40 MS/s); 20.41% at ff_cold, 10 MS/s misses | at most 20% | stage bench, extracted |
 | SHA tracking, full-scale tone near Nyquist | at most 0.50 mV (ss_hot, 40 MS/s) | at most 0.6 mV | SHA bench, schematic |
 | SHA hold drift, ff_hot | 0.072 mV (40 MS/s), 0.187 mV (10 MS/s) | at most 0.25 mV | SHA bench, schematic |
 | SHA switch stress and junctions | 56 to 97 mV above VDD, junctions forward-biased by 47 to 259 mV; not met | at most VDD, none forward-biased | SHA bench, schematic |
-| Calibrated SNDR, model, 40 MS/s, 4096 points | 46.6 dB at tt (SFDR 62.9 dB), 45.1 dB at ss_cold; 40.7 dB at ss_hot misses | at least 44 dB at the slow corners | model bench |
-| Model against transistors, stage gain | 0.91% at tt; 3.0% (ss_cold) and 3.9% (ss_hot) miss | at most 1% | model bench |
+| Calibrated SNDR, model, 40 MS/s, 4096 points | 47.0 dB at tt (SFDR 64.5 dB), 46.2 dB at ss_cold; 43.6 dB at ss_hot misses | at least 44 dB at the slow corners | model bench |
+| Model against transistors, stage gain | 0.41% to 0.52% at tt and the fast corners; 2.2% (ss_cold) and 3.0% (ss_hot) miss | at most 1% | model bench |
 | Back end logic bench, reset test | 0 failures in 17 cases; 0 unknown outputs after reset | 0, 0 | Icarus, RTL around the model |
 | Back end through the OpenROAD flow, 25 ns | 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate) | no violation, no negative slack | stock flow, routed |
 
