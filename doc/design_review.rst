@@ -111,7 +111,7 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
      - Converter runs take about 26 CPU minutes each and CI 43 minutes on eight cores.
      - CI limit
      - Four start-up cycles instead of ten, no idle cycles between calibrated stages, a longer maximum time step.
-     - A converter run at tt took 32 CPU minutes against 40 for the old deck on the same loaded machine (ratio 0.79), about 20.6 minutes scaled to an unloaded core. The sign-off run of 2026-12-20 on a clean clone took 105 minutes on eight cores shared with other runs, against the 60-minute aim: the 26 stage runs, now with gear integration, are queued ahead of the eight converter runs. Open.
+     - A converter run at tt took 32 CPU minutes against 40 for the old deck on the same loaded machine (ratio 0.79), about 20.6 minutes scaled to an unloaded core. The sign-off run of 2026-12-20 on a clean clone took 105 minutes on eight cores shared with other runs, against the 60-minute aim: the 26 stage runs, now with gear integration, are queued ahead of the eight converter runs. With the drawn stage, the model and the flow added, the sign-off run of the final design took 87 minutes (merged fingers cut the extracted converter from over 36 to about 30 CPU minutes). Open.
    * - R11
      - Run extracted, the stage gave a -46 mV residue offset, 1.58% deviation and 6.4 mV of memory: S3 and S4 opened 1.26 ns after the sampling edge, after amplify had started, because their gate lines carry about 160 fF of drawn wire.
      - binding rows

@@ -80,3 +80,10 @@ bench are new.
      - under 0.1
      - 1 each, and 1 more for the planted fault
 
+The sign-off run of 2026-12-20 on a clean clone of the committed design (both configurations, eight
+cores, nothing else at normal priority) took 5218 s (87 minutes) of CI wall time. The 26 stage runs
+and the drawn stage's 5 took about 8.5 CPU minutes each and filled the first 40 minutes; each converter
+run then took about 30 CPU minutes at 40 MS/s on the merged netlist, and the flow ran beside them. This
+misses the 60 and 75-minute aims; the stage bench (about 260 CPU minutes in all) and the converter
+(about 240) are where the next cut must come from.
+
