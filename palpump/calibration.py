@@ -40,8 +40,9 @@ def back_end_sum(decisions, flash, weights, first_stage=1):
 def calibrate(readings):
     """One weight a stage, from the last stage back to the first.
 
-    readings[stage][setting] = (decisions, flash) for one forced cycle, setting in (-1, 0, +1), decisions a
-    row of nine. The weight is w = (B(-1) - B(+1)) / 2, with B the back end's value from the later stages.
+    readings[stage][setting] = (decisions, flash) for the forced conversions, setting in (-1, 0, +1), decisions
+    a row of nine a conversion. The weight is w = (B(-1) - B(+1)) / 2, with B the mean back-end value from
+    the later stages.
     """
     weights = np.zeros(STAGES)
     offsets = np.zeros(STAGES)
@@ -53,8 +54,8 @@ def calibrate(readings):
             if setting not in readings[stage]:
                 raise MeasurementError(f"stage {stage} lacks setting {setting:+d}")
             decisions, flash = readings[stage][setting]
-            values[setting] = back_end_sum(np.atleast_2d(decisions), np.atleast_1d(flash), weights,
-                                           first_stage=stage + 1)[0]
+            values[setting] = float(np.mean(back_end_sum(np.atleast_2d(decisions), np.atleast_1d(flash), weights,
+                                                         first_stage=stage + 1)))
         weights[stage - 1] = (values[-1] - values[1]) / 2
         offsets[stage - 1] = values[0]
         if weights[stage - 1] <= 0:

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from palpump.calibration import STAGES, back_end_sum
+from palpump.calibration import STAGES, back_end_sum, calibrate
 from palpump.residue import fit_residue
 from palpump.spectrum import sfdr_db  # noqa: F401
 from palpump.waveform import MeasurementError, column, crossings, probe, value_at
@@ -296,28 +296,7 @@ def settling_error(time, values, instants, span=4e-9):
 
 # CALIBRATION AND SCHEDULES
 
-def calibrate_averaged(readings):
-    """Weights from the last stage back to the first, each B(d) the mean over the conversions at setting d.
-
-    readings[stage][setting] = (decisions, flash), decisions one row of nine a conversion.
-    """
-    weights = np.zeros(STAGES)
-    offsets = np.zeros(STAGES)
-    for stage in range(STAGES, 0, -1):
-        if stage not in readings:
-            raise MeasurementError(f"stage {stage} has no calibration reading")
-        values = {}
-        for setting in (-1, 0, 1):
-            if setting not in readings[stage]:
-                raise MeasurementError(f"stage {stage} lacks setting {setting:+d}")
-            decisions, flash = readings[stage][setting]
-            values[setting] = float(np.mean(back_end_sum(np.atleast_2d(decisions), np.atleast_1d(flash), weights,
-                                                         first_stage=stage + 1)))
-        weights[stage - 1] = (values[-1] - values[1]) / 2
-        offsets[stage - 1] = values[0]
-        if weights[stage - 1] <= 0:
-            raise MeasurementError(f"stage {stage} gave a weight of {weights[stage - 1]:.3g}, not positive")
-    return weights, offsets
+calibrate_averaged = calibrate  # the same rule, with B(d) averaged over the conversions at d
 
 
 def forced_sample(stage, cycle):
