@@ -11,7 +11,7 @@ whole converter: in-run calibration, then a 64-point coherent tone at 31/64 of t
 * The SHA sample taken at the end of cycle k is converted for k = 26 to 89.
 .param period = {mode > 0.5 ? 25n : 100n}
 .param cycles = 96
-.param step = {mode > 0.5 ? period/10 : period/50}
+.param step = {period/50}
 .param settle = 1.5n
 .param amplitude = {0.3*pow(10, -1/20)}
 .param ftone = {31/64/period}
@@ -181,9 +181,9 @@ ct2 t2 0 10f
 * The run starts from zero with the supplies, the bias lines and the references preset, which skips an
 * operating point that takes minutes on the whole core. The tolerances stay at their defaults: looser charge
 * and voltage tolerances halved the run time but moved stage outputs by 2 mV, which cost about 2 dB of SNDR.
-* The time step is a limit only; the solver keeps it short around every clock edge. At 10 MS/s a limit
-* of a tenth of the period stopped the run with "timestep too small" (at 0.15, 2.35 and 3.15 us in three
-* versions of the reference network), so that mode keeps the earlier limit of a fiftieth.
+* The time step is a limit only; the solver keeps it short around every clock edge. A limit of a tenth
+* of the period stopped runs with "timestep too small" at the reference buffer (10 MS/s at tt, and
+* 40 MS/s at ss_hot with the drawn stage), so both modes keep a fiftieth.
 .option reltol=1e-3
 * The kit's MIM has an inner node behind 55 mohm that uic would start at zero, so a decoupling
 * capacitor would kick its line to the supply's first value. Its inner node is preset with the line.

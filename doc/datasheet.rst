@@ -223,7 +223,7 @@ beside them.
      - Limit
      - Source
    * - Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs, 64 points
-     - 47.2 dB at tt (28.3 dB uncalibrated), 47.8 dB at ff_hot (27.6), 47.9 dB at ff_cold (28.4), 42.5 dB at ss_cold (26.5); the ss_hot run stopped with "timestep too small" at the reference buffer
+     - 47.2 dB at tt (28.3 dB uncalibrated), 47.8 dB at ff_hot (27.6), 47.9 dB at ff_cold (28.4), 42.5 dB at ss_cold (26.5); 41.8 dB at ss_hot (25.3) in a `signoff sim` run after the sign-off run, whose ss_hot run stopped with "timestep too small" at the reference buffer (the step limit is now a fiftieth of the period)
      - at least 44 dB
      - converter bench, whole core, drawn stage extracted, in-run calibration with one conversion a setting, sign-off run
    * - Calibrated SNDR, tt, 40 MS/s, mismatch

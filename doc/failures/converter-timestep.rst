@@ -28,3 +28,7 @@ the kit's rppd line. A 1 pF buffer capacitance on that node moved the 10 MS/s fa
 plain 20 ohm lines moved it to 3.15 us, so the cause is the longer step limit and not the line. The
 10 MS/s mode now keeps the earlier limit of a fiftieth of the period, with which every earlier run at
 10 MS/s completed, and the 40 MS/s mode keeps a tenth. The lines stay plain resistors.
+
+With the drawn stage, the sign-off run of 2026-12-20 stopped again at ss_hot, 40 MS/s, with "timestep too
+small" at the reference buffer (0.43 us), under the tenth-of-a-period limit. A run with a fiftieth of the
+period completed (41.8 dB, about 30 CPU minutes on a loaded machine), so both modes now keep a fiftieth.

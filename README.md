@@ -19,7 +19,7 @@ Figures come from runs of 2026-12-20: the sign-off run on a clean clone (all but
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.2 dB at tt (28.3 dB uncalibrated), 47.8 and 47.9 dB at the fast corners, 46.6 and 46.4 dB under mismatch; 42.5 dB at ss_cold misses and the ss_hot run stopped | at least 44 dB | converter bench, extracted stage |
+| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.2 dB at tt (28.3 dB uncalibrated), 47.8 and 47.9 dB at the fast corners, 46.6 and 46.4 dB under mismatch; 42.5 dB at ss_cold and 41.8 dB at ss_hot (a run after the sign-off run, whose ss_hot run stopped) miss | at least 44 dB | converter bench, extracted stage |
 | Calibrated SNDR, tt, 10 MS/s | 16.2 dB; misses, cause open | at least 44 dB | converter bench, extracted stage |
 | Power, tt | 1.88 mW at 40 MS/s, 0.68 mW at 10 MS/s | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
 | Digital full scale, 40 MS/s | -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
