@@ -9,7 +9,12 @@ measures at 10 MS/s), but the -1 dBFS tone spans only the codes 47 to 209 and th
 as low as the calibrated one, so the error is in the record itself rather than in the weights. Stage 1's
 input common mode reads 0.69 V against 0.79 V at 40 MS/s. The power, 0.68 mW, meets its row.
 
-Not yet known: whether the SHA, a stage or the decision read-out at 100 ns per cycle is at fault. The
-next step is to fit the SHA's held samples and each stage's residue in that run's table against their
-inputs, as the model bench does at 40 MS/s, and to compare the 10 MS/s stage bench (which meets its
-rows at every corner) with stage 1 in the core.
+A look at that run's table narrows it down. The SHA is sound: its held output at stage 1's sampling
+instants is a clean sine of 0.241 V amplitude, 0.01 mV rms from the fit. Stage 1 is not: its decision
+lines stay low (DP1 is high in 1.4% of the record and DN1 never), so it decides 0 for every sample,
+where stages 2 to 9 decide +1 and -1 about a third of the time each. Stage 1 is the only stage fed by
+the SHA, whose output common mode is 0.69 V at 10 MS/s (its follower runs at 7.5 uA) against 0.79 V at
+40 MS/s and 0.72 to 0.93 V from a stage follower, so the comparators' input common-mode range at the
+quarter tail current is the likely cause. Not yet checked: the comparators of stage 1 at 0.69 V and
+MODE = 0 on their own, and which fix is cheaper (the SHA's output level at 10 MS/s, or the comparators'
+range).
