@@ -15,12 +15,12 @@ Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cm
 
 ## Results
 
-Figures come from runs of 2026-12-20: the sign-off run on a clean clone (all but the SHA) and `signoff sim` runs of the SHA bench: the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench (stage parameters from an earlier revision of the drawn stage), the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from the sign-off run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
+Figures come from runs of 2026-12-20: the sign-off run on a clean clone of commit 1711a3a (all but the SHA; 87 minutes of CI wall time) and `signoff sim` runs of the SHA bench: the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench (stage parameters from an earlier revision of the drawn stage), the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from the sign-off run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.2 dB at tt (28.3 dB uncalibrated), 47.8 and 47.9 dB at the fast corners, 46.6 and 46.4 dB under mismatch; 42.5 dB at ss_cold and 41.8 dB at ss_hot (a run after the sign-off run, whose ss_hot run stopped) miss | at least 44 dB | converter bench, extracted stage |
-| Calibrated SNDR, tt, 10 MS/s | 16.2 dB; misses, cause open | at least 44 dB | converter bench, extracted stage |
+| Calibrated SNDR, tt, 10 MS/s | 16.2 dB; misses, stage 1 decides 0 throughout (its comparators at the SHA's 0.69 V output common mode are the likely cause) | at least 44 dB | converter bench, extracted stage |
 | Power, tt | 1.88 mW at 40 MS/s, 0.68 mW at 10 MS/s | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
 | Digital full scale, 40 MS/s | -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
 | Stage gain, 40 MS/s | 1.702 (ss_hot, ss_cold) to 1.757 (ff_hot), 1.744 at tt | 1.70 to 1.95 | stage bench, extracted |
