@@ -5,8 +5,10 @@ vsup vdd 0 {vdd}
 vper per 0 {100n-75n*mode}                       ; carries the period into the control block
 vclk clks 0 pulse(0 {vdd} 1n 100p 100p {50n-37.5n*mode-100p} {100n-75n*mode})
 rclk clks clk 50
+vmode modes 0 {mode*vdd}
+rmode modes mode 1k
 
-xdut clk p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd 0 clockgen
+xdut clk mode p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd 0 clockgen
 
 * LINE LOADS
 xl1 p1 0 cparasitic c=400f

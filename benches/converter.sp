@@ -5,9 +5,10 @@ whole converter: in-run calibration, then a 64-point coherent tone at 31/64 of t
 * Cycle k runs from k*period, CLK low (P2) first. The first four cycles let the core start from its preset bias.
 * Stage i is calibrated in the three cycles from startI, one setting a cycle (-1, 0, +1), stage 9 first.
 * Odd stages switch CAL and the in-stage forced code 1.5 ns after CLK falls, even stages 1.5 ns after it
-* rises, inside the reset pulse of their own sample phase. Each stage starts 2.5 cycles after the one before,
-* so their windows overlap by half a cycle, in which the earlier stage amplifies its last setting while the
-* later one samples. The shared forced code is handed over between their amplify phases (see HANDOVER).
+* rises, inside the reset pulse of their own sample phase (at 10 MS/s in the wider gap before it). Each
+* stage starts 2.5 cycles after the one before, so their windows overlap by half a cycle, in which the
+* earlier stage amplifies its last setting while the later one samples. The shared forced code is handed
+* over between their amplify phases (see HANDOVER).
 * The SHA sample taken at the end of cycle k is converted for k = 26 to 89.
 .param period = {mode > 0.5 ? 25n : 100n}
 .param cycles = 96

@@ -35,7 +35,7 @@ rmode modesrc mode 1k
 xbias iref mode vbp vbc vdd 0 bias
 vclk clksrc 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclk clksrc clk 50
-xclock clk p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd 0 clockgen
+xclock clk mode p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd 0 clockgen
 
 * INPUT COMMON MODE
 * A copy of the stage's follower, driven from node A's common mode late in each amplify phase, puts

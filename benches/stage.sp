@@ -8,7 +8,7 @@ charge-pump stage: residue, common mode, memory and calibration input
 
 * SCHEDULE
 * One level per cycle, changed 1.5 ns after CLK falls, when the DUT (an odd stage) has left amplify
-* and is inside its reset pulse at every corner.
+* and is inside its reset pulse at every corner (at 10 MS/s in the wider gap before it).
 * cycles 0-8 settle, 9-72 the sweep in a stride-37 order, 73-78 common mode at 0, +50 and -50 mV,
 * 79-85 the memory sequence x x x +FS x -FS x, 86-87 CAL high with +-0.2 V on the input.
 .param period = {mode > 0.5 ? 25n : 100n}
@@ -42,7 +42,7 @@ rmode modesrc mode 1k
 xbias iref mode vbp vbc vdd 0 bias
 vclk clksrc 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclk clksrc clk 50
-xclock clk p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd 0 clockgen
+xclock clk mode p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd 0 clockgen
 
 * INPUT COMMON MODE
 * The input sits where the previous follower would put it in the converter. A copy of the stage's own

@@ -10,6 +10,15 @@ xmna y a vss vss sg13_lv_nmos w=1u l=0.13u
 xmnb y b vss vss sg13_lv_nmos w=1u l=0.13u
 .ends clockgen_nor2
 
+.subckt clockgen_nor3 a b c y vdd vss
+xmpa m1 a vdd vdd sg13_lv_pmos w=3.6u l=0.13u             ; tripled for the series stack
+xmpb m2 b m1 vdd sg13_lv_pmos w=3.6u l=0.13u
+xmpc y c m2 vdd sg13_lv_pmos w=3.6u l=0.13u
+xmna y a vss vss sg13_lv_nmos w=1u l=0.13u
+xmnb y b vss vss sg13_lv_nmos w=1u l=0.13u
+xmnc y c vss vss sg13_lv_nmos w=1u l=0.13u
+.ends clockgen_nor3
+
 .subckt clockgen_nand2 a b y vdd vss
 xmpa y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmpb y b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
@@ -25,6 +34,18 @@ xmn x a vss vss sg13_lv_nmos w=1u l=0.13u
 xr x y vss rppd w=0.5u l={length}
 xc y vss cap_cmim w={side} l={side}
 .ends clockgen_rc
+
+* Slow inverter chain. Long channels set the delay, and each stage's edge overlaps the next, so the
+* solver never takes a long step into a sudden edge (an RC ramp into a gate did at ss_cold).
+.subckt clockgen_slow a y vdd vss
+xi1 a s1 vdd vss clockgen_inv wn=0.5u wp=1.2u l=1.1u
+xi2 s1 s2 vdd vss clockgen_inv wn=0.5u wp=1.2u l=1.1u
+xi3 s2 s3 vdd vss clockgen_inv wn=0.5u wp=1.2u l=1.1u
+xi4 s3 s4 vdd vss clockgen_inv wn=0.5u wp=1.2u l=1.1u
+xi5 s4 s5 vdd vss clockgen_inv wn=0.5u wp=1.2u l=1.1u
+xi6 s5 s6 vdd vss clockgen_inv wn=0.5u wp=1.2u l=1.1u
+xi7 s6 y vdd vss clockgen_inv wn=0.5u wp=1.2u l=1.1u
+.ends clockgen_slow
 
 * Line driver with its complement. The transmission gate stands in for the extra inverter of the
 * complement path. A cross-coupled keeper between the two paths was tried and dropped because it
@@ -51,7 +72,7 @@ xc3p yb c2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
 xc3n yb c2 vss vss sg13_lv_nmos w=10.5u l=0.13u ng=4
 .ends clockgen_out
 
-.subckt clockgen clk p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd vss
+.subckt clockgen clk mode p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd vss
 
 * CLOCK INPUT
 xin1 clk ckb vdd vss clockgen_inv wn=0.6u wp=1.4u
@@ -59,8 +80,19 @@ xin2 ckb ck vdd vss clockgen_inv wn=0.6u wp=1.4u
 
 * NON-OVERLAP LATCH
 * The latch senses the loaded phase lines themselves, so the gap holds whatever the line delay is.
-xnor1 ckb p2 n1 vdd vss clockgen_nor2
-xnor2 ck p1 n2 vdd vss clockgen_nor2
+xnor1 ckb p2 w2 n1 vdd vss clockgen_nor3
+xnor2 ck p1 w1 n2 vdd vss clockgen_nor3
+
+* WIDER GAP AT MODE = 0
+* At 10 MS/s a phase also waits for a delayed copy of the other, a 4.6 ns gap at tt against 0.48 ns.
+* The comparators fire when their sample phase ends and need their inputs until they decide, about
+* 2.2 ns at tt at a quarter of the tail current, but the block ahead leaves hold when the next phase
+* starts: the SHA's follower then falls to VCMD and turns the input pair off, and stage 1 decided 0
+* for every sample. At MODE = 1 the copy is held low and the gap is the line delay alone.
+xw1a p1 w1a vdd vss clockgen_slow
+xw1b w1a mode w1 vdd vss clockgen_nor2
+xw2a p2 w2a vdd vss clockgen_slow
+xw2b w2a mode w2 vdd vss clockgen_nor2
 
 * PHASE 1 TIMING
 xd1a n1 d1a vdd vss clockgen_rc length=27u side=2.6u      ; 14 kOhm, 10 fF for the early lead

@@ -3,7 +3,7 @@
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 t0 t1 t2 vdd vss
 
 * CLOCK AND BIAS
-xclock clk p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd vss clockgen
+xclock clk mode p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd vss clockgen
 xbias iref mode vbp vbc vdd vss bias
 
 * CLOCK WIRING

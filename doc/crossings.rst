@@ -574,11 +574,96 @@ flash and the bias pass at every crossing, and so do the SHA's tracking and hold
 are judged. The SHA's hold drift at ss_cold_bcs reads 35 mV, the ill-conditioned case mentioned
 above, and was not judged.
 
+Drawn stage at the crossings
+----------------------------
+
+The stage bench ran again at the eight crossings on 2026-12-20, now on the drawn stage's extraction
+(Magic, capacitance only, fingers merged) and the clock generator's three-input non-overlap gates (its
+MODE = 0 delay, then an RC, is held off at this mode), at 40 MS/s with no mismatch: one ``signoff sim benches/crossings.toml stage`` call for the eight, four
+at a time. The limits are the specification's stage rows; memory and the current-source margin are
+printed beside them against the plan's 0.6 mV and 50 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 14 12 14 10
+
+   * - Crossing
+     - Gain
+     - Residue deviation
+     - Common-mode shift
+     - Memory
+     - Current-source margin
+     - Rows
+   * - ff_hot_lowvdd
+     - 1.740
+     - 0.060 %
+     - 19.3 %
+     - 0.69 mV
+     - 60 mV
+     - pass
+   * - ss_cold_bcs
+     - 1.657
+     - 0.679 %
+     - 18.2 %
+     - 1.61 mV
+     - -52 mV
+     - fail
+   * - ff_hot_wcs
+     - 1.775
+     - 0.078 %
+     - 16.3 %
+     - 1.50 mV
+     - 202 mV
+     - pass
+   * - ff_cold_wcs
+     - 1.771
+     - 0.055 %
+     - 16.4 %
+     - 0.88 mV
+     - 189 mV
+     - pass
+   * - sf_cold
+     - 1.742
+     - 0.138 %
+     - 17.9 %
+     - 1.07 mV
+     - 38 mV
+     - pass
+   * - sf_hot
+     - 1.745
+     - 0.130 %
+     - 17.9 %
+     - 1.53 mV
+     - 42 mV
+     - pass
+   * - fs_cold
+     - 1.707
+     - 0.229 %
+     - 16.5 %
+     - 1.67 mV
+     - -18 mV
+     - fail
+   * - fs_hot
+     - 1.713
+     - 0.222 %
+     - 16.8 %
+     - 2.32 mV
+     - -18 mV
+     - fail
+
+The drawn stage misses at three crossings. At ss_cold_bcs the gain is 1.657 and the residue deviation
+0.68 %: the output reaches 1.07 V at 1.14 V, 52 mV out of saturation, the follower's gain falls to
+0.934, and the bcs capacitors raise u to 2.28. At fs_cold and fs_hot the residue deviation is 0.229
+and 0.222 %, with the current source 18 mV out of saturation at the top of the swing and 1.7 to 2.3
+mV of memory. These are the headroom and memory misses of the locked slow corners, made worse by the
+drawn wiring; they stand in the pending list. The other crossings pass every stage row, with memory
+of 0.69 to 1.5 mV against the plan's 0.6 mV.
+
 Not run
 -------
 
 - The 10 MS/s mode (MODE = 0) at any crossing.
-- Mismatch samples, the extracted stage, the converter, the noise bench and the model at the
+- Mismatch samples, the extracted stage (before its second run below), the converter, the noise bench and the model at the
   crossings. The zero thresholds of the comparator and the flash are exact here only because no
   mismatch was drawn.
 - The four locked corners other than tt, for reference.

@@ -60,7 +60,9 @@ Timing
 Phase 1 (P1) follows CLK high and phase 2 (P2) CLK low, each delayed by the clock generator (about
 1.2 ns at tt). The SHA samples in P1. Odd stages sample in P2 and amplify in P1, even stages the
 reverse, and the flash samples stage 9 in P1. A comparator fires when its stage's sample phase ends
-and holds its decision through amplify. The decision latch is transparent during amplify.
+and holds its decision through amplify. The decision latch is transparent during amplify. At MODE = 0
+the gap between the phases is 4.6 ns at tt (0.48 ns at MODE = 1), so that the comparators, at a
+quarter of their tail current, decide before the block ahead of them leaves hold.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +225,7 @@ beside them.
      - Limit
      - Source
    * - Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs, 64 points
-     - 47.2 dB at tt (28.3 dB uncalibrated), 47.8 dB at ff_hot (27.6), 47.9 dB at ff_cold (28.4), 42.5 dB at ss_cold (26.5); 41.8 dB at ss_hot (25.3) in a `signoff sim` run after the sign-off run, whose ss_hot run stopped with "timestep too small" at the reference buffer (the step limit is now a fiftieth of the period)
+     - 47.2 dB at tt (28.3 dB uncalibrated), 47.8 dB at ff_hot (27.6), 47.9 dB at ff_cold (28.4), 42.5 dB at ss_cold (26.5) in the sign-off run; 41.9 dB at ss_cold (26.5) and 43.5 dB at ss_hot (25.6) in `signoff sim` runs after the clock generator's 10 MS/s change (the sign-off run's ss_hot run stopped with "timestep too small" at the reference buffer; the step limit is now a fiftieth of the period)
      - at least 44 dB
      - converter bench, whole core, drawn stage extracted, in-run calibration with one conversion a setting, sign-off run
    * - Calibrated SNDR, tt, 40 MS/s, mismatch
@@ -231,11 +233,11 @@ beside them.
      - at least 44 dB
      - converter bench, sign-off run
    * - Calibrated SNDR, tt, 10 MS/s
-     - 16.2 dB (15.7 dB uncalibrated); the cause is open (design failure note on the 10 MS/s converter)
+     - 47.5 dB (31.9 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; the sign-off run gave 16.2 dB before it (design failure note on the 10 MS/s converter)
      - at least 44 dB
-     - converter bench, sign-off run
+     - converter bench, `signoff sim` run of 2026-12-20
    * - Power, tt
-     - 1.88 mW at 40 MS/s, 0.68 mW at 10 MS/s (VDD times its mean current, plus IREF times VDD); 1.61 to 2.20 mW over the corners at 40 MS/s
+     - 1.88 mW at 40 MS/s (sign-off run), 0.54 mW at 10 MS/s (the `signoff sim` run above; 0.68 mW in the sign-off run) (VDD times its mean current, plus IREF times VDD); 1.61 to 2.20 mW over the corners at 40 MS/s
      - at most 2.4 mW and 0.8 mW
      - converter bench, sign-off run
    * - Digital full scale (a -1 dBFS tone)
@@ -251,8 +253,9 @@ source keeps 54 mV (tt) to 169 mV (ff_hot) of saturation margin at the top of th
 ss_cold (-31 mV). The extracted Cp and Cx read 35 to 36 fF and 18 fF by charge conservation.
 
 Rows still open, with their best figures, are listed in ``signoff/pending``: the stage's residue
-deviation and the converter's SNDR at the slow corners, the common-mode shift at ff_cold (10 MS/s), the SHA switch's voltage and junction rules, and
-the model's SNDR and agreement at the slow corners.
+deviation and the converter's SNDR at the slow corners, the common-mode shift at ff_cold (10 MS/s),
+the SHA switch's voltage and junction rules, the model's SNDR and agreement at the slow corners, and
+the drawn stage at three crossed corners (ss_cold_bcs, fs_cold, fs_hot; note on crossed corners).
 
 Power by block
 --------------

@@ -122,6 +122,11 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
      - binding rows
      - Tried and not kept: C = 300 fF (common-mode shift 17.1% but memory 3.6 mV and deviation 0.254% at tt, 40 MS/s) and C = 300 fF with the follower at 81 uA (Cp rose by 10 fF, no gain at ss_cold). C stays at 250 fF.
      - Sign-off run of 2026-12-20 (extracted): common-mode shift 15.6 to 19.6%, both modes; gain 1.702 at ss_hot and ss_cold, 40 MS/s (1.692 at ss_cold on the per-finger netlist, within the solver's scatter). The margins are thin (signoff/pending).
+   * - R13
+     - At 10 MS/s stage 1 decided 0 for every sample (16.2 dB): its comparators, at a quarter of their tail current, had not decided when the SHA started tracking 0.5 ns after they fired and pulled its output, their input, down to VCMD.
+     - binding row (conversion_typical)
+     - The clock generator widens the gap between the phases at MODE = 0 only, through a slow inverter chain gated by MODE (4.6 ns at tt against 0.48 ns at MODE = 1).
+     - Converter bench at tt, 10 MS/s: 47.5 dB (31.9 dB uncalibrated), 0.54 mW. Stage bench at 10 MS/s: tt, ss_cold and ff_cold within 0.2% of gain and 0.01% of deviation of the run before. An RC delay first stopped the ss_cold stage run with "timestep too small" and was replaced by the chain (`signoff sim` runs of 2026-12-20; design failure note on the 10 MS/s converter).
    * - DR10
      - Raising the follower's gm by current alone costs headroom, by width alone costs gain.
      - binding rows, power

@@ -18,3 +18,32 @@ the SHA, whose output common mode is 0.69 V at 10 MS/s (its follower runs at 7.5
 quarter tail current is the likely cause. Not yet checked: the comparators of stage 1 at 0.69 V and
 MODE = 0 on their own, and which fix is cheaper (the SHA's output level at 10 MS/s, or the comparators'
 range).
+
+Cause and fix
+-------------
+
+A twelve-cycle run of the same deck at tt, 10 MS/s, saving stage 1's comparator nodes, found the cause
+(development run of 2026-12-20). Stage 1's comparators fire when P2 ends, and P1 begins about 0.5 ns
+later. With P1E the SHA clamps its follower's gate to VCMD and ties the output to it, so both SHA
+outputs fall from 0.69 V to 0.15 V within 0.4 ns and turn the comparators' NMOS input pair off. At a
+quarter of the tail current, the comparators' drain nodes had fallen only from 1.2 V to 1.25 V (after
+the clock's kick) by then, so the hold devices kept both outputs low: every sample read 0. The later
+stages are not hit, because a stage's output is lifted towards VDD by its reset when its next phase
+starts, which keeps the next comparator's pair on. At 40 MS/s the drain node reaches 0.5 V just before
+P1E rises (tt, 16-cycle run of the same deck); the comparator deck, with the input held, gives 0.53 ns
+at a quarter of the current and 5 mV beyond the threshold.
+
+The clock generator now widens the gap between the phases at MODE = 0 only: each phase also waits for
+a delayed copy of the other, gated off by MODE = 1. In an eight-cycle run with a first delay (an RC of
+rppd and MIM, a 2.8 ns gap), stage 1's comparators decided 2.2 ns after they fired, 0.5 ns before P1E
+rose, and stage 1's decisions followed the tone. The delay was then lengthened for margin at the slow
+corners, where the comparators are slower. The stage bench at tt, 10 MS/s, did not change with the
+wider gap: gain 1.796 against 1.798, residue deviation 0.086% against 0.087%, common-mode shift 18.8%
+against 18.9%.
+
+The stage bench at ss_cold, 10 MS/s, then stopped with "timestep too small" 5 ns after the first CLK
+edge, and again at 0.71 us with two inverters behind the RC: the solver had grown its step to 1.2 to
+1.4 ns along the slow RC ramp and stepped into the gate's sudden edge. The delay is now a chain of seven
+inverters with 1.1 um channels, whose edges overlap, so something moves all through the delay. The gap
+at 10 MS/s is 4.58 ns at tt, 4.59 ns at ff_hot and 4.83 ns at ss_cold, and 0.48 ns at 40 MS/s, where it
+was 0.45 ns (clock generator deck; the three-input NOR of the non-overlap latch adds 28 ps).

@@ -87,3 +87,19 @@ run then took about 30 CPU minutes at 40 MS/s on the merged netlist, and the flo
 misses the 60 and 75-minute aims; the stage bench (about 260 CPU minutes in all) and the converter
 (about 240) are where the next cut must come from.
 
+
+Fourth round (2026-12-20, evening). The landed sign-off run of commit 39db0fe took 5690 s (95 minutes)
+of CI wall time. The file times of the run before show where the time goes: about 5 minutes of tests
+and layout, then 38 minutes in which the 31 stage runs fill the cores, then about 40 minutes in which
+the eight converter runs (32 to 39 minutes each, the 10 MS/s run the longest) run beside the flow (36
+minutes on two threads), the SHA, noise and model benches. The total is about 700 CPU minutes, so eight
+cores cannot finish in under about 85 minutes; the 60-minute aim needs the stage or converter runs
+themselves to be shorter. Two cuts were measured and not kept: KLU in place of the sparse solver saved
+about 15% on a short converter run (about 180 s against 210 s), and stopped with "out of memory" until
+the deck's initial conditions on the supply nodes were taken out, and fewer residue levels in the stage bench would coarsen the
+deviation row's measurement.
+
+Runs of this round, each alone on a core beside up to six others: converter at tt, 10 MS/s, 43 minutes;
+converter at ss_cold and ss_hot, 40 MS/s, about 44 minutes; stage at ss_cold, 10 MS/s, 12.1 CPU
+minutes; stage at the eight crossings, 40 MS/s, about 10 minutes each; model at tt, 10 MS/s, about 12
+minutes.

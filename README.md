@@ -15,13 +15,13 @@ Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cm
 
 ## Results
 
-Figures come from runs of 2026-12-20: the sign-off run on a clean clone of commit 1711a3a (all but the SHA; 87 minutes of CI wall time) and `signoff sim` runs of the SHA bench: the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench (stage parameters from an earlier revision of the drawn stage), the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from the sign-off run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
+Figures come from runs of 2026-12-20: the sign-off run on a clean clone of commit 1711a3a (all but the SHA; 87 minutes of CI wall time), `signoff sim` runs of the SHA bench, and `signoff sim` converter runs after the clock generator's 10 MS/s change (tt at 10 MS/s, ss_cold and ss_hot at 40 MS/s), as each row says: the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench (stage parameters from an earlier revision of the drawn stage), the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from the sign-off run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.2 dB at tt (28.3 dB uncalibrated), 47.8 and 47.9 dB at the fast corners, 46.6 and 46.4 dB under mismatch; 42.5 dB at ss_cold and 41.8 dB at ss_hot (a run after the sign-off run, whose ss_hot run stopped) miss | at least 44 dB | converter bench, extracted stage |
-| Calibrated SNDR, tt, 10 MS/s | 16.2 dB; misses, stage 1 decides 0 throughout (its comparators at the SHA's 0.69 V output common mode are the likely cause) | at least 44 dB | converter bench, extracted stage |
-| Power, tt | 1.88 mW at 40 MS/s, 0.68 mW at 10 MS/s | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
+| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.2 dB at tt (28.3 dB uncalibrated), 47.8 and 47.9 dB at the fast corners, 46.6 and 46.4 dB under mismatch; 41.9 dB at ss_cold and 43.5 dB at ss_hot (`signoff sim` runs after the sign-off run) miss | at least 44 dB | converter bench, extracted stage |
+| Calibrated SNDR, tt, 10 MS/s | 47.5 dB (31.9 dB uncalibrated), a `signoff sim` run after the clock generator's wider 10 MS/s phase gap; the sign-off run's 16.2 dB came from stage 1's comparators losing their input when the SHA started tracking | at least 44 dB | converter bench, extracted stage |
+| Power, tt | 1.88 mW at 40 MS/s, 0.54 mW at 10 MS/s (the run above) | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
 | Digital full scale, 40 MS/s | -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
 | Stage gain, 40 MS/s | 1.702 (ss_hot, ss_cold) to 1.757 (ff_hot), 1.744 at tt | 1.70 to 1.95 | stage bench, extracted |
 | Stage gain, 10 MS/s | 1.778 (ff_hot) to 1.805 (ss_hot) | 1.70 to 1.95 | stage bench, extracted |
@@ -36,7 +36,7 @@ Figures come from runs of 2026-12-20: the sign-off run on a clean clone of commi
 | Back end logic bench, reset test | 0 failures in 17 cases; 0 unknown outputs after reset | 0, 0 | Icarus, RTL around the model |
 | Back end through the OpenROAD flow, 25 ns | 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate) | no violation, no negative slack | stock flow, routed |
 
-The drawn stage is 189.3 um by 113.8 um (21,545 um2) and passes DRC and LVS. The note on crossed corners in `doc/` has each block's shortest bench at the crossings the specification's ranges allow, on the schematic stage of the previous revision. The datasheet in `doc/` has the ports, the timing, the back end's registers, the results and the plots; the design review table and the design failure notes are in `doc/` too. The CI wall time is recorded in the design failure note on simulation time.
+The drawn stage is 189.3 um by 113.8 um (21,545 um2) and passes DRC and LVS. The note on crossed corners in `doc/` has each block's shortest bench at the crossings the specification's ranges allow (the schematic stage of the previous revision), and the drawn stage again at the eight crossings. The datasheet in `doc/` has the ports, the timing, the back end's registers, the results and the plots; the design review table and the design failure notes are in `doc/` too. The CI wall time is recorded in the design failure note on simulation time.
 
 ## Setting up and running
 
