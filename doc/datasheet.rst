@@ -154,12 +154,12 @@ weight step is about 0.001 LSB of the output at tt.
 Results
 -------
 
-The tables below give the main figures of the committed design: the stage's, the converter's, the
-model's and the back end's from the sign-off run of 2026-12-20 on a clean clone, the SHA's from
-`signoff sim` runs the same day.
-The table after it, generated from the values of the sign-off run of the committed design, gives every
-row of the specification at every corner and mode. Calibrated figures carry the uncalibrated figure
-beside them.
+The tables below give the main figures of the committed design from the sign-off run of 2026-12-21
+on a clean clone of commit a8b4690 (both configurations, 91 minutes of CI wall time): the stage with
+the drawn stage extracted, the converter on transistors with the drawn stage extracted, the SHA on its
+schematic, the model from the model bench, and the back end from its Icarus benches and the flow.
+The table after them, generated from the values of the same run, gives every row of the
+specification at every corner and mode. Calibrated figures carry the uncalibrated figure beside them.
 
 .. list-table::
    :header-rows: 1
@@ -169,29 +169,37 @@ beside them.
      - Limit
      - Source
    * - Stage gain, 40 MS/s
-     - 1.744 (tt), 1.702 (ss_hot), 1.702 (ss_cold), 1.757 (ff_hot)
+     - 1.741 (tt), 1.700 (ss_hot, 1.70007), 1.701 (ss_cold), 1.755 (ff_hot), 1.750 (ff_cold)
      - 1.70 to 1.95
      - stage bench, extracted
    * - Stage gain, 10 MS/s
-     - 1.798 (tt), 1.805 (ss_hot), 1.803 (ss_cold), 1.778 (ff_hot)
+     - 1.796 (tt), 1.804 (ss_hot), 1.801 (ss_cold), 1.778 (ff_hot), 1.782 (ff_cold)
      - 1.70 to 1.95
      - stage bench, extracted
    * - Residue deviation, 40 MS/s
-     - 0.112% (tt), 0.438% (ss_hot), 0.322% (ss_cold), 0.060% (ff_hot)
+     - 0.119% (tt), 0.448% (ss_hot), 0.327% (ss_cold), 0.051% (ff_hot), 0.041% (ff_cold)
      - at most 0.2% FS
      - stage bench, extracted
    * - Residue deviation, 10 MS/s
-     - 0.087% (tt), 0.087% (ss_hot), 0.088% (ss_cold), 0.032% (ff_hot)
+     - 0.081% (tt), 0.085% (ss_hot), 0.082% (ss_cold), 0.036% (ff_hot), 0.076% (ff_cold)
      - at most 0.2% FS
      - stage bench, extracted
    * - Output common-mode shift
-     - 17.7% and 18.9% (tt, 40 and 10 MS/s), 16.5% and 17.5% (ss_hot), 15.6% and 17.7% (ss_cold), 19.6% and 19.4% (ff_hot), 19.5% and 20.4% (ff_cold)
+     - 17.5% and 18.8% (tt, 40 and 10 MS/s), 15.7% and 17.4% (ss_hot), 15.6% and 17.5% (ss_cold), 19.4% and 19.5% (ff_hot), 19.4% and 20.2% (ff_cold)
      - at most 20%
      - stage bench, extracted
+   * - Stage under mismatch, tt, 8 samples a mode
+     - gain 1.739 to 1.746 and 1.792 to 1.801; residue deviation 0.115% to 0.130% and 0.066% to 0.095%; common-mode shift 17.2% to 17.9% and 18.5% to 19.0% (40 and 10 MS/s)
+     - as above
+     - stage bench, extracted
    * - Stage memory, 40 MS/s
-     - 1.47 mV (tt), 4.39 mV (ss_hot), 3.43 mV (ss_cold), 0.80 mV (ff_hot)
+     - 1.51 mV (tt), 4.56 mV (ss_hot), 3.43 mV (ss_cold), 0.85 mV (ff_hot)
      - 0.6 mV (plan)
      - stage bench, extracted
+   * - Input-referred noise at 85 C
+     - 0.151 to 0.164 LSB rms over the corners and modes
+     - at most 0.3 LSB rms
+     - noise bench, estimate from .noise and kT/C
    * - SHA tracking error, full-scale tone near Nyquist
      - 0.13 mV at tt, at most 0.50 mV (ss_hot, 40 MS/s)
      - 0.6 mV (project row)
@@ -200,20 +208,24 @@ beside them.
      - 0.072 mV (40 MS/s), 0.187 mV (10 MS/s)
      - 0.25 mV (project row)
      - SHA bench, schematic
+   * - SHA switch stress and junctions
+     - 56 to 97 mV above VDD across some device, junctions forward-biased by 71 to 259 mV, at every corner
+     - none above VDD, none forward-biased
+     - SHA bench, schematic
    * - Calibrated SNDR, model, 40 MS/s, 4096 points
-     - 47.0 dB at tt (26.4 dB uncalibrated, SFDR 64.5 dB), 46.2 dB at ss_cold, 43.6 dB at ss_hot, 47.0 and 47.4 dB at the fast corners
+     - 47.0 dB at tt (26.4 dB uncalibrated, SFDR 66.8 dB), 46.2 dB at ss_cold, 43.4 dB at ss_hot, 46.9 and 47.5 dB at the fast corners; 47.3 to 47.7 dB at 10 MS/s
      - at least 44 dB at the slow corners; SFDR 60 dB (stretch)
-     - model bench, sign-off run
-   * - Model against transistors, stage gain, 40 MS/s
-     - 0.52% (tt), 2.21% (ss_cold), 2.96% (ss_hot), 0.41% and 0.50% (fast corners); at 10 MS/s 0.79% at tt (`signoff sim` run after the sign-off run, whose 10 MS/s model runs stopped in the SHA fit)
+     - model bench
+   * - Model against transistors, stage gain
+     - 0.65% (tt), 2.25% (ss_cold), 3.10% (ss_hot), 0.32% and 0.36% (fast corners) at 40 MS/s; 0.45% to 0.76% at 10 MS/s
      - at most 1%
      - model bench
    * - Back end
-     - logic bench 0 failures in 17 cases (141 checks); 0 unknown outputs after reset; recorded transistor calibration reproduced exactly
+     - logic bench 0 failures in 17 cases; 0 unknown outputs after reset; recorded transistor calibration reproduced exactly
      - 0 failures, 0 unknown outputs
      - Icarus, RTL with the model
    * - Back end, OpenROAD flow at 25 ns
-     - 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate); 15,418 cells, 246,582 um2
+     - 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate)
      - no violation, no negative slack
      - stock flow, routed
 
@@ -225,32 +237,33 @@ beside them.
      - Limit
      - Source
    * - Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs, 64 points
-     - 47.2 dB at tt (28.3 dB uncalibrated), 47.8 dB at ff_hot (27.6), 47.9 dB at ff_cold (28.4), 42.5 dB at ss_cold (26.5) in the sign-off run; 41.9 dB at ss_cold (26.5) and 43.5 dB at ss_hot (25.6) in `signoff sim` runs after the clock generator's 10 MS/s change (the sign-off run's ss_hot run stopped with "timestep too small" at the reference buffer; the step limit is now a fiftieth of the period)
+     - 46.6 dB at tt (28.1 dB uncalibrated), 47.9 dB at ff_hot (27.1), 47.7 dB at ff_cold (28.9); 41.9 dB at ss_cold (26.5) and 43.5 dB at ss_hot (25.6) miss
      - at least 44 dB
-     - converter bench, whole core, drawn stage extracted, in-run calibration with one conversion a setting, sign-off run
+     - converter bench, whole core, drawn stage extracted, in-run calibration with one conversion a setting
    * - Calibrated SNDR, tt, 40 MS/s, mismatch
-     - 46.6 dB and 46.4 dB (two samples)
+     - 45.7 dB and 46.8 dB (two samples)
      - at least 44 dB
-     - converter bench, sign-off run
+     - converter bench
    * - Calibrated SNDR, tt, 10 MS/s
-     - 47.5 dB (31.9 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; the sign-off run gave 16.2 dB before it (design failure note on the 10 MS/s converter)
+     - 47.5 dB (31.9 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; 16.2 dB before it (design failure note on the 10 MS/s converter)
      - at least 44 dB
-     - converter bench, `signoff sim` run of 2026-12-20
+     - converter bench
    * - Power, tt
-     - 1.88 mW at 40 MS/s (sign-off run), 0.54 mW at 10 MS/s (the `signoff sim` run above; 0.68 mW in the sign-off run) (VDD times its mean current, plus IREF times VDD); 1.61 to 2.20 mW over the corners at 40 MS/s
+     - 1.90 mW at 40 MS/s, 0.54 mW at 10 MS/s (VDD times its mean current, plus IREF times VDD); 1.63 to 2.22 mW over the corners at 40 MS/s
      - at most 2.4 mW and 0.8 mW
-     - converter bench, sign-off run
+     - converter bench
    * - Digital full scale (a -1 dBFS tone)
-     - -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold, -0.38 and -0.40 dBFS at the fast corners
+     - -0.11 dBFS at tt (codes 12 to 242), +0.25 dBFS at ss_cold, +0.43 dBFS at ss_hot, -0.33 and -0.37 dBFS at the fast corners; -0.55 dBFS at tt, 10 MS/s
      - within 0.5 dB at tt
-     - converter bench, sign-off run
+     - converter bench
 
 .. include:: results_table.rst
 
-The stage's input common mode follows the converter's fixed point (0.88 V at tt and 0.93 V at
+The stage's input common mode follows the converter's fixed point (0.87 V at tt and 0.92 V at
 ss_cold in the 40 MS/s mode), and node A averages 0.31 to 0.35 V in amplify. The follower's current
-source keeps 54 mV (tt) to 169 mV (ff_hot) of saturation margin at the top of the swing, but none at
-ss_cold (-31 mV). The extracted Cp and Cx read 35 to 36 fF and 18 fF by charge conservation.
+source keeps 61 mV (tt) to 170 mV (ff_hot) of saturation margin at the top of the swing, but none at
+the slow corners (-23 mV at ss_cold, -26 mV at ss_hot). The stage gain at ss_hot, 40 MS/s, meets its
+row by 0.0001. The extracted Cp and Cx read 35 to 36 fF and 18 fF by charge conservation.
 
 Rows still open, with their best figures, are listed in ``signoff/pending``: the stage's residue
 deviation and the converter's SNDR at the slow corners, the common-mode shift at ff_cold (10 MS/s),
@@ -260,8 +273,8 @@ the drawn stage at three crossed corners (ss_cold_bcs, fs_cold, fs_hot; note on 
 Power by block
 --------------
 
-At tt and 40 MS/s the core draws 1.88 mW with the drawn stage extracted (converter bench, run of
-2026-12-20), against 1.23 mW with the schematic stage the same day. The difference is the drawn wiring
+At tt and 40 MS/s the core draws 1.90 mW with the drawn stage extracted (converter bench, sign-off
+run of 2026-12-21), against 1.23 mW with the schematic stage the same day. The difference is the drawn wiring
 that the phase and switch-control lines charge in every stage (about 100 fF a line, about 9 pF switched
 at 40 MHz in all). The parts measured on their own:
 
@@ -281,7 +294,7 @@ at 40 MHz in all). The parts measured on their own:
      - 50 uW
      - bias characterisation deck, schematic
    * - nine stages, their comparators, wiring and the flash
-     - about 1.39 mW
+     - about 1.41 mW
      - the remainder, drawn stage extracted
 
 Layout
@@ -306,17 +319,17 @@ Plots
 .. image:: stage_residue.png
 
 Stage residue and its deviation from the least-squares fit at tt and 40 MS/s (stage bench, drawn stage
-extracted, `signoff sim` run of 2026-12-20). The lines at +-1.2 mV mark the 0.2% limit.
+extracted, sign-off run of 2026-12-21 on commit a8b4690). The lines at +-1.2 mV mark the 0.2% limit.
 
 .. image:: converter_spectrum.png
 
 Calibrated spectrum of the 64-point record at tt and 40 MS/s (converter bench, whole core with the drawn
-stage extracted, `signoff sim` run of 2026-12-20).
+stage extracted, sign-off run of 2026-12-21 on commit a8b4690).
 
 .. image:: sndr_corners.png
 
 Calibrated and uncalibrated SNDR over the corners at 40 MS/s, from the converter bench (transistors,
 drawn stage extracted, 64 points) and from the model bench (4096 points), both from the sign-off run
-named in its title. The transistor run at ss_hot stopped, so that point is missing.
+named in its title (commit a8b4690).
 
 The plots are made by ``doc/plots.py`` from run folders.

@@ -103,3 +103,9 @@ Runs of this round, each alone on a core beside up to six others: converter at t
 converter at ss_cold and ss_hot, 40 MS/s, about 44 minutes; stage at ss_cold, 10 MS/s, 12.1 CPU
 minutes; stage at the eight crossings, 40 MS/s, about 10 minutes each; model at tt, 10 MS/s, about 12
 minutes.
+
+The sign-off run of 2026-12-21 on a clean clone of commit a8b4690 (both configurations, eight cores,
+nothing else running) took 5471 s (91 minutes) of CI wall time: tests and layout until about 5
+minutes, the stage runs until 37 minutes, the eight converter runs from then until 82 minutes (43 to
+45 minutes each), and the flow, the last row in order, from 64 to 91 minutes, which puts it on the critical path. The 60- and 75-minute aims are
+not met; the 120-minute limit is.

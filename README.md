@@ -15,24 +15,25 @@ Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cm
 
 ## Results
 
-Figures come from runs of 2026-12-20: the sign-off run on a clean clone of commit 1711a3a (all but the SHA; 87 minutes of CI wall time), `signoff sim` runs of the SHA bench, and `signoff sim` converter runs after the clock generator's 10 MS/s change (tt at 10 MS/s, ss_cold and ss_hot at 40 MS/s), as each row says: the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench (stage parameters from an earlier revision of the drawn stage), the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from the sign-off run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is.
+Figures come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690 (both configurations, 91 minutes of CI wall time): the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench, the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from that run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is; this run ends `SIGNOFF OPEN` for the core (every failure on the pending list) and `SIGNOFF PASS` for the drawn stage.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.2 dB at tt (28.3 dB uncalibrated), 47.8 and 47.9 dB at the fast corners, 46.6 and 46.4 dB under mismatch; 41.9 dB at ss_cold and 43.5 dB at ss_hot (`signoff sim` runs after the sign-off run) miss | at least 44 dB | converter bench, extracted stage |
-| Calibrated SNDR, tt, 10 MS/s | 47.5 dB (31.9 dB uncalibrated), a `signoff sim` run after the clock generator's wider 10 MS/s phase gap; the sign-off run's 16.2 dB came from stage 1's comparators losing their input when the SHA started tracking | at least 44 dB | converter bench, extracted stage |
-| Power, tt | 1.88 mW at 40 MS/s, 0.54 mW at 10 MS/s (the run above) | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
-| Digital full scale, 40 MS/s | -0.14 dBFS at tt (codes 12 to 243), +0.23 dBFS at ss_cold | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
-| Stage gain, 40 MS/s | 1.702 (ss_hot, ss_cold) to 1.757 (ff_hot), 1.744 at tt | 1.70 to 1.95 | stage bench, extracted |
-| Stage gain, 10 MS/s | 1.778 (ff_hot) to 1.805 (ss_hot) | 1.70 to 1.95 | stage bench, extracted |
-| Residue deviation, 40 MS/s | 0.112% (tt), 0.060% (ff_hot); 0.322% at ss_cold and 0.438% at ss_hot miss | at most 0.2% FS | stage bench, extracted |
-| Residue deviation, 10 MS/s | 0.032% (ff_hot) to 0.088% (ss_cold) | at most 0.2% FS | stage bench, extracted |
-| Output common-mode shift | 15.6% (ss_cold, 40 MS/s) to 19.6% (ff_hot, 40 MS/s); 20.41% at ff_cold, 10 MS/s misses | at most 20% | stage bench, extracted |
+| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 46.6 dB at tt (28.1 dB uncalibrated), 47.9 and 47.7 dB at the fast corners, 45.7 and 46.8 dB under mismatch; 41.9 dB at ss_cold and 43.5 dB at ss_hot miss | at least 44 dB | converter bench, extracted stage |
+| Calibrated SNDR, tt, 10 MS/s | 47.5 dB (31.9 dB uncalibrated) | at least 44 dB | converter bench, extracted stage |
+| Power, tt | 1.90 mW at 40 MS/s, 0.54 mW at 10 MS/s | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
+| Digital full scale, 40 MS/s | -0.11 dBFS at tt (codes 12 to 242), +0.25 dBFS at ss_cold | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
+| Stage gain, 40 MS/s | 1.700 (ss_hot, 1.70007) and 1.701 (ss_cold) to 1.755 (ff_hot), 1.741 at tt | 1.70 to 1.95 | stage bench, extracted |
+| Stage gain, 10 MS/s | 1.778 (ff_hot) to 1.804 (ss_hot) | 1.70 to 1.95 | stage bench, extracted |
+| Residue deviation, 40 MS/s | 0.119% (tt), 0.041% (ff_cold); 0.327% at ss_cold and 0.448% at ss_hot miss | at most 0.2% FS | stage bench, extracted |
+| Residue deviation, 10 MS/s | 0.036% (ff_hot) to 0.085% (ss_hot) | at most 0.2% FS | stage bench, extracted |
+| Output common-mode shift | 15.6% (ss_cold, 40 MS/s) to 19.5% (ff_hot, 10 MS/s); 20.2% at ff_cold, 10 MS/s misses | at most 20% | stage bench, extracted |
+| Input-referred noise at 85 C | 0.151 to 0.164 LSB rms | at most 0.3 LSB rms | noise bench, estimate |
 | SHA tracking, full-scale tone near Nyquist | at most 0.50 mV (ss_hot, 40 MS/s) | at most 0.6 mV | SHA bench, schematic |
 | SHA hold drift, ff_hot | 0.072 mV (40 MS/s), 0.187 mV (10 MS/s) | at most 0.25 mV | SHA bench, schematic |
-| SHA switch stress and junctions | 56 to 97 mV above VDD, junctions forward-biased by 47 to 259 mV; not met | at most VDD, none forward-biased | SHA bench, schematic |
-| Calibrated SNDR, model, 40 MS/s, 4096 points | 47.0 dB at tt (SFDR 64.5 dB), 46.2 dB at ss_cold; 43.6 dB at ss_hot misses | at least 44 dB at the slow corners | model bench |
-| Model against transistors, stage gain | 0.41% to 0.52% at tt and the fast corners; 2.2% (ss_cold) and 3.0% (ss_hot) miss | at most 1% | model bench |
+| SHA switch stress and junctions | 56 to 97 mV above VDD, junctions forward-biased by 71 to 259 mV; not met | at most VDD, none forward-biased | SHA bench, schematic |
+| Calibrated SNDR, model, 40 MS/s, 4096 points | 47.0 dB at tt (SFDR 66.8 dB), 46.2 dB at ss_cold; 43.4 dB at ss_hot misses | at least 44 dB at the slow corners | model bench |
+| Model against transistors, stage gain | 0.32% to 0.76% at tt, the fast corners and 10 MS/s; 2.25% (ss_cold) and 3.10% (ss_hot) at 40 MS/s miss | at most 1% | model bench |
 | Back end logic bench, reset test | 0 failures in 17 cases; 0 unknown outputs after reset | 0, 0 | Icarus, RTL around the model |
 | Back end through the OpenROAD flow, 25 ns | 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate) | no violation, no negative slack | stock flow, routed |
 
