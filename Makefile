@@ -70,9 +70,10 @@ clean:
 	rm -rf build
 
 # each block's shortest bench once at every crossed corner of benches/crossings.toml, outside CI;
-# every run's figures and every failure go to build/crossings.log (results in doc/crossings.rst)
+# every run's figures and every failure go to build/crossings.log (results in doc/crossings.rst); the
+# stage runs on the drawn stage's extraction, so the layout is built first
 CROSSINGS := ff_hot_lowvdd ss_cold_bcs ff_hot_wcs ff_cold_wcs sf_cold sf_hot fs_cold fs_hot
-crossings:
+crossings: layout
 	mkdir -p build
 	: > build/crossings.log
 	for corner in $(CROSSINGS); do \
