@@ -245,7 +245,7 @@ specification at every corner and mode. Calibrated figures carry the uncalibrate
      - at least 44 dB
      - converter bench
    * - Calibrated SNDR, tt, 10 MS/s
-     - 47.5 dB (31.9 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; 16.2 dB before it (design failure note on the 10 MS/s converter)
+     - 47.5 dB (31.9 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; 16.2 dB before it (design failure note on the 10 MS/s converter). At the other corners, outside the sign-off run (`signoff sim` runs of 2026-12-21 on the same design): 48.5 dB at ss_hot (31.8), 48.3 dB at ss_cold (31.9), 47.2 dB at ff_hot (31.2), 48.2 dB at ff_cold (31.9), with 0.46 to 0.64 mW
      - at least 44 dB
      - converter bench
    * - Power, tt
