@@ -4,7 +4,7 @@ CONFIG := signoff/palpump.toml
 CORNER ?= tt
 MODE ?= 1
 
-.PHONY: convert test pytest layout signoff stage sha noise corners crossings clean
+.PHONY: convert test pytest layout signoff stage sha noise corners crossings lines clean
 
 # one tone through the whole core at one corner and mode, with its figures
 convert:
@@ -68,6 +68,11 @@ corners:
 
 clean:
 	rm -rf build
+
+# each phase line's load of one drawn stage and the flash at tt, which the stage bench's line loads
+# come from; outside CI
+lines: layout
+	$(SIGNOFF) sim benches/lines.toml char_lines --corner tt --at mode=1 --out build/lines
 
 # each block's shortest bench once at every crossed corner of benches/crossings.toml, outside CI;
 # every run's figures and every failure go to build/crossings.log (results in doc/crossings.rst); the

@@ -1,21 +1,27 @@
-charge-pump stage: residue, common mode, memory and calibration input
+charge-pump stage 1 behind the SHA: residue, common mode, memory and calibration input
 
-* The bias, clock generator and replica follower come from their own files, so the drawn stage's
+* The bias, clock generator, SHA and replica follower come from their own files, so the drawn stage's
 * configuration, which lists the stage alone, simulates the same bench.
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/clockgen.spice
 .include $ROOT/cells/follower.spice
+.include $ROOT/cells/sha.spice
 
 * SCHEDULE
-* One level per cycle, changed 1.5 ns after CLK falls, when the DUT (an odd stage) has left amplify
-* and is inside its reset pulse at every corner (at 10 MS/s in the wider gap before it).
-* cycles 0-8 settle, 9-72 the sweep in a stride-37 order, 73-78 common mode at 0, +50 and -50 mV,
+* The DUT is stage 1 in its place: the SHA drives it as in the core and stage 2 loads it. The SHA holds in
+* P2 (CLK low, the first half of each cycle) while the DUT samples, and tracks in P1. The ADC input takes
+* the level of DUT cycle k+1 at 3 ns after CLK falls in cycle k, inside the SHA's hold, and CAL switches
+* 1.5 ns after CLK falls, inside the DUT's reset pulse (at 10 MS/s in the wider gap before it).
+* DUT cycles 0-8 settle, 9-72 the sweep in a stride-37 order, 73-78 common mode at 0, +step and -step,
 * 79-85 the memory sequence x x x +FS x -FS x, 86-87 CAL high with +-0.2 V on the input.
 .param period = {mode > 0.5 ? 25n : 100n}
 .param step = {period/50}
 .param cycles = 89
-.param full = 0.29
-.param xlevel = 0.13
+* the SHA's gain is about 0.86, so these put about 0.275 V and 0.125 V on the DUT's input
+.param full = 0.32
+.param xlevel = 0.145
+* about 48 mV at the DUT's input, which the common-mode figure is divided by as measured
+.param cmstep = 0.055
 .csparam period = {period}
 .csparam tstop = {cycles*period}
 .csparam step = {step}
@@ -26,14 +32,17 @@ vrpsrc vrpsrc 0 0.30
 vcmdsrc vcmdsrc 0 0.15
 vrnsrc vrnsrc 0 0
 vcmxsrc vcmxsrc 0 0.80
+vshsrc vshsrc 0 0.70
 rrp vrpsrc vrp 10
 rcmd vcmdsrc vcmd 10
 rrn vrnsrc vrn 10
 rcmx vcmxsrc vcmx 10
+rsh vshsrc vsh 10
 cdrp vrp 0 100p
 cdcmd vcmd 0 100p
 cdrn vrn 0 100p
 cdcmx vcmx 0 100p
+cdsh vsh 0 100p
 
 * BIAS AND CLOCK
 iref vdd iref 10u
@@ -44,11 +53,9 @@ vclk clksrc 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclk clksrc clk 50
 xclock clk mode p1 p1b p1e p1eb r1 r1b p2 p2b p2e p2eb r2 r2b vdd 0 clockgen
 
-* INPUT COMMON MODE
-* The input sits where the previous follower would put it in the converter. A copy of the stage's own
-* follower is driven from node A's common mode near the end of each amplify phase, so the bench settles
-* to the converter's fixed point at every corner and mode. The loop gain is the common-mode transfer
-* (under 0.2), and it is frozen before the common-mode steps.
+* CURRENT SOURCE SATURATION
+* A copy of the stage's follower, its gate at node A's common mode held from near the end of each
+* amplify phase, gives the current source's saturation voltage by name on the extracted stage too.
 bacm acm 0 v = { (v(xdut.xhalfp.a) + v(xdut.xhalfn.a)) / 2 }
 bfix 0 afix i = { v(cycle) < 73 && time - period*floor(time/period) > period - 3n ? (v(acm) - v(afix))/5k : 0 }
 cfix afix 0 1p
@@ -57,27 +64,48 @@ xrep repgate repout vbp 0 vdd 0 follower
 
 * INPUT
 bcycle cycle 0 v = { floor((time - 1.5n)/period) }
-bvd vd 0 v = { v(cycle) < 9 ? 0 :
-+ v(cycle) < 73 ? -full + 2*full/63*((37*(v(cycle)-9)) - 64*floor(37*(v(cycle)-9)/64)) :
-+ v(cycle) < 79 ? 0 :
-+ v(cycle) < 82 ? xlevel :
-+ v(cycle) < 83 ? full :
-+ v(cycle) < 84 ? xlevel :
-+ v(cycle) < 85 ? -full :
-+ v(cycle) < 86 ? xlevel :
-+ v(cycle) < 87 ? 0.2 : -0.2 }
-bcm vcm 0 v = { v(repout) + (v(cycle) >= 75 && v(cycle) < 77 ? 0.05 : 0) - (v(cycle) >= 77 && v(cycle) < 79 ? 0.05 : 0) }
+blevel level 0 v = { floor((time - 3n)/period) + 1 }
+bvd vd 0 v = { v(level) < 9 ? 0 :
++ v(level) < 73 ? -full + 2*full/63*((37*(v(level)-9)) - 64*floor(37*(v(level)-9)/64)) :
++ v(level) < 79 ? 0 :
++ v(level) < 82 ? xlevel :
++ v(level) < 83 ? full :
++ v(level) < 84 ? xlevel :
++ v(level) < 85 ? -full :
++ v(level) < 86 ? xlevel :
++ v(level) < 87 ? 0.2 : -0.2 }
+bcm vcm 0 v = { 0.6 + (v(level) >= 75 && v(level) < 77 ? cmstep : 0) - (v(level) >= 77 && v(level) < 79 ? cmstep : 0) }
 bcal calsrc 0 v = { v(cycle) >= 86 && v(cycle) < 88 ? vdd : 0 }
 binp insrcp 0 v = { v(vcm) + v(vd)/2 }
 binn insrcn 0 v = { v(vcm) - v(vd)/2 }
-rinp insrcp inp 2k
-rinn insrcn inn 2k
-cinp inp 0 20f
-cinn inn 0 20f
+rinp insrcp vinp 50
+rinn insrcn vinn 50
+cinp vinp 0 0.5p
+cinn vinn 0 0.5p
 rcal calsrc cal 1k
 ccal cal 0 10f
 vfdp fdp 0 0
 vfdn fdn 0 0
+
+* SHA
+* The SHA inverts, so its outputs cross into the DUT as in the core.
+xsha vinp vinn inn inp p1 p1b p1e p1eb p2 p2b vcmd vsh vbp vdd 0 sha
+
+* PHASE LINES
+* In the core each phase line also runs to the other seven stages, the flash and about 1 mm of wire.
+* Each load is 100 fF of wire and their charge per edge at tt, within 1% of `make lines`.
+xlp1 p1 0 cparasitic c=754f
+xlp1b p1b 0 cparasitic c=846f
+xlp1e p1e 0 cparasitic c=421f
+xlp1eb p1eb 0 cparasitic c=553f
+xlr1 r1 0 cparasitic c=184f
+xlr1b r1b 0 cparasitic c=490f
+xlp2 p2 0 cparasitic c=677f
+xlp2b p2b 0 cparasitic c=764f
+xlp2e p2e 0 cparasitic c=528f
+xlp2eb p2eb 0 cparasitic c=704f
+xlr2 r2 0 cparasitic c=212f
+xlr2b r2b 0 cparasitic c=620f
 
 * DUT AND NEXT STAGE
 xdut inp inn outp outn dp dn p2 p2b p2e p2eb r2 r2b p1 p1b cal fdp fdn vrp vcmd vrn vcmx vbp vbc vdd 0 stage

@@ -83,7 +83,9 @@ def measure(table):
     follower_gain = np.polyfit(a_diff[cycles], residue[cycles], 1)[0]
 
     common = (at("outp", amplified) + at("outn", amplified)) / 2
-    cm_shift = cm_shift_pct(common[CM_REFERENCE], common[CM_RAISED], common[CM_LOWERED])
+    applied = (at("inp", sampled) + at("inn", sampled)) / 2
+    settings = [CM_REFERENCE, CM_RAISED, CM_LOWERED]
+    cm_shift = cm_shift_pct(common[settings], applied[settings])
 
     def differential(instants):
         return at("outp", instants + EARLY) - at("outn", instants + EARLY)

@@ -30,12 +30,24 @@ def fit_residue(vin, residue, decision):
     return gain, offset, weight, 100 * deviation / FULL_SCALE
 
 
-def cm_shift_pct(reference, raised, lowered, step=0.05):
-    """Larger output common-mode move for a +step and a -step input change, in percent of step."""
-    moves = [abs(raised - reference), abs(lowered - reference)]
-    if not np.all(np.isfinite(moves)):
+def cm_shift_pct(output, applied):
+    """Larger output common-mode move for the two input steps, in percent of each step as measured.
+
+    output and applied each hold the common mode at the reference, raised and lowered settings, the
+    first at the stage's output and the second at its input pins.
+    """
+    output, applied = (np.asarray(x, dtype=float) for x in (output, applied))
+    if output.shape != (3,) or applied.shape != (3,):
         raise MeasurementError("a common-mode reading is missing")
-    return 100 * max(moves) / step
+    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(applied)):
+        raise MeasurementError("a common-mode reading is missing")
+    steps = applied[1:] - applied[0]
+    if np.min(np.abs(steps)) < 0.01:
+        raise MeasurementError("an input common-mode step is under 10 mV")
+    if steps[0] * steps[1] > 0:
+        raise MeasurementError("the raised and lowered steps move the input the same way")
+    moves = output[1:] - output[0]
+    return 100 * float(np.max(np.abs(moves / steps)))
 
 
 def parasitic_ratios(sampled, amplified):

@@ -47,11 +47,27 @@ def test_fit_refuses_missing_or_garbled_points():
 
 
 def test_cm_shift_takes_the_larger_move_in_either_order():
-    assert cm_shift_pct(0.70, 0.705, 0.692) == pytest.approx(16.0)
-    assert cm_shift_pct(0.70, 0.708, 0.695) == pytest.approx(16.0)
-    assert cm_shift_pct(0.70, 0.695, 0.708) == pytest.approx(16.0)
+    assert cm_shift_pct([0.70, 0.705, 0.692], [0.8, 0.85, 0.75]) == pytest.approx(16.0)
+    assert cm_shift_pct([0.70, 0.708, 0.695], [0.8, 0.85, 0.75]) == pytest.approx(16.0)
+    assert cm_shift_pct([0.70, 0.695, 0.708], [0.8, 0.85, 0.75]) == pytest.approx(16.0)
+
+
+def test_cm_shift_divides_by_the_measured_input_step():
+    # an inverting driver: the input falls 45 mV for the raised setting and rises 45 mV for the lowered one
+    assert cm_shift_pct([0.70, 0.691, 0.7081], [0.80, 0.755, 0.845]) == pytest.approx(20.0)
+    assert cm_shift_pct([0.70, 0.6919, 0.709], [0.80, 0.755, 0.845]) == pytest.approx(20.0)
+    assert cm_shift_pct([0.70, 0.705, 0.695], [0.80, 0.90, 0.70]) == pytest.approx(5.0)
+
+
+def test_cm_shift_refuses_missing_or_unusable_readings():
     with pytest.raises(MeasurementError):
-        cm_shift_pct(0.70, np.nan, 0.69)
+        cm_shift_pct([0.70, np.nan, 0.69], [0.8, 0.85, 0.75])
+    with pytest.raises(MeasurementError):
+        cm_shift_pct([0.70, 0.71, 0.69], [0.8, 0.85])
+    with pytest.raises(MeasurementError):
+        cm_shift_pct([0.70, 0.71, 0.69], [0.8, 0.805, 0.75])
+    with pytest.raises(MeasurementError):
+        cm_shift_pct([0.70, 0.71, 0.69], [0.8, 0.85, 0.85])
 
 
 def test_parasitics_from_charge_conservation():
