@@ -55,8 +55,9 @@ def measure(table):
         later_start = amplify_starts[amplify_starts > edge]
         if not len(later_opening) or not len(later_amplify) or not len(later_start):
             continue
+        # the settling cycles are not read, and the clock generator may glitch once at power-up
         label = int(round(float(value_at(time, column(table, "cycle"), edge))))
-        if not 0 <= label < CYCLES:
+        if not SWEEP.start <= label < CYCLES:
             continue
         if not np.isnan(sampled[label]):
             raise MeasurementError(f"cycle {label} has two sampling edges")

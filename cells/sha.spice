@@ -85,8 +85,10 @@ xmrn out p1e gate vss sg13_lv_nmos w=1u l=0.2u ng=1
 xmrp out p1eb gate vdd sg13_lv_pmos w=1u l=0.2u ng=1
 
 * FOLLOWER
-xmsf vss gate out out sg13_lv_pmos w=8u l=0.25u ng=2       ; well tied to the source
-xmsw out p2b tail vdd sg13_lv_pmos w=16u l=0.13u ng=4      ; under 10 mV drop at the top of the swing
-xmcs tail vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8       ; 30 uA at MODE = 1, 7.5 uA at MODE = 0
+xmsf vss gate out out sg13_lv_pmos w=14.4u l=0.25u ng=4    ; the stage follower's, so stage 1 settles as the others; well on the source
+* The follower runs from the sampling instant until P1E rises, past the end of P2, so stage 1's
+* comparators decide on a driven input. Switched off with P2, its output sagged as they fired.
+xmsw out p1e tail vdd sg13_lv_pmos w=28.8u l=0.13u ng=8    ; under 10 mV drop at the top of the swing
+xmcs tail vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=16      ; 54 uA at MODE = 1, 13.5 uA at MODE = 0
 xcwo out vss cparasitic c=10f
 .ends sha_half

@@ -581,7 +581,9 @@ The stage bench ran again at the eight crossings on 2026-12-20, now on the drawn
 (Magic, capacitance only, fingers merged) and the clock generator's three-input non-overlap gates (its
 MODE = 0 delay, then an RC, is held off at this mode), at 40 MS/s with no mismatch: one ``signoff sim benches/crossings.toml stage`` call for the eight, four
 at a time. The limits are the specification's stage rows; memory and the current-source margin are
-printed beside them against the plan's 0.6 mV and 50 mV.
+printed beside them against the plan's 0.6 mV and 50 mV. The bench then drove the stage from a held
+level through 2 kOhm at the later stages' common mode, as a later stage is driven. It now drives
+stage 1 from the SHA, and the crossings have not been run on it.
 
 .. list-table::
    :header-rows: 1

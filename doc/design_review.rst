@@ -127,6 +127,11 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
      - binding row (conversion_typical)
      - The clock generator widens the gap between the phases at MODE = 0 only, through a slow inverter chain gated by MODE (4.6 ns at tt against 0.48 ns at MODE = 1).
      - Converter bench at tt, 10 MS/s: 47.5 dB (31.9 dB uncalibrated), 0.54 mW. Stage bench at 10 MS/s: tt, ss_cold and ff_cold within 0.2% of gain and 0.01% of deviation of the run before. An RC delay first stopped the ss_cold stage run with "timestep too small" and was replaced by the chain (`signoff sim` runs of 2026-12-20; design failure note on the 10 MS/s converter).
+   * - R29
+     - Stage 1 behind the SHA's smaller follower: gain 1.686 at ss_hot, 40 MS/s.
+     - binding row
+     - SHA follower sized as the stage's, running until P1E rises.
+     - Stage bench, stage 1 behind the SHA: 1.693, pending (failure note on stage 1's drive).
    * - DR10
      - Raising the follower's gm by current alone costs headroom, by width alone costs gain.
      - binding rows, power
@@ -145,8 +150,8 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
    * - DR13
      - The stage bench's input common mode is not the converter's fixed point.
      - headroom judged wrongly
-     - A replica of the stage's own follower (the cell `follower`) drives the input common mode from node A's common mode at the end of each amplify phase, frozen before the common-mode steps.
-     - The stage bench prints input_cm_v (0.85 V at tt and 0.90 V at ss_cold, 40 MS/s) and the converter prints stage1_input_cm_v beside it (0.79 V at tt). Stage 1 is driven by the SHA, whose follower sits lower, so the two differ by about 60 mV; the converter does not yet print a later stage's input common mode.
+     - The stage bench drives stage 1 from the SHA, as in the core, so its input sits at the converter's own level.
+     - The stage bench prints input_cm_v: 0.80 V at tt and 0.86 V at ss_cold, 40 MS/s (`signoff sim` runs of 2026-12-21). The later stages' higher level, about 0.85 to 0.92 V, is not judged by a row.
    * - DR14
      - A bootstrapped switch against a terminal-voltage rule it cannot meet.
      - reliability rule
