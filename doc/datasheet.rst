@@ -154,12 +154,15 @@ weight step is about 0.001 LSB of the output at tt.
 Results
 -------
 
-The tables below give the main figures of the committed design from the sign-off run of 2026-12-21
-on a clean clone of commit a8b4690 (both configurations, 91 minutes of CI wall time): the stage with
-the drawn stage extracted, the converter on transistors with the drawn stage extracted, the SHA on its
-schematic, the model from the model bench, and the back end from its Icarus benches and the flow.
-The table after them, generated from the values of the same run, gives every row of the
-specification at every corner and mode. Calibrated figures carry the uncalibrated figure beside them.
+The tables below give the main figures of the committed design from `signoff sim` runs of
+2026-12-21 on commit 862473e: the stage bench with stage 1 behind the SHA and the drawn stage
+extracted, the SHA on its schematic, the noise estimate, the converter on transistors with the drawn
+stage extracted at tt and at the slow corners, and the model at the slow corners. Figures marked
+"before the SHA change" come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690
+(91 minutes of CI wall time), whose SHA follower was 8 um at 30 uA and whose stage bench drove a stage
+from a held level. The back end's figures are from that run too, and do not depend on the change.
+The generated table after them gives every row of the specification at every corner and mode from
+that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
 
 .. list-table::
    :header-rows: 1
@@ -169,55 +172,55 @@ specification at every corner and mode. Calibrated figures carry the uncalibrate
      - Limit
      - Source
    * - Stage gain, 40 MS/s
-     - 1.741 (tt), 1.700 (ss_hot, 1.70007), 1.701 (ss_cold), 1.755 (ff_hot), 1.750 (ff_cold)
+     - 1.741 (tt), 1.693 (ss_hot), 1.702 (ss_cold), 1.751 (ff_hot), 1.749 (ff_cold)
      - 1.70 to 1.95
-     - stage bench, extracted
+     - stage bench, stage 1 behind the SHA, extracted
    * - Stage gain, 10 MS/s
-     - 1.796 (tt), 1.804 (ss_hot), 1.801 (ss_cold), 1.778 (ff_hot), 1.782 (ff_cold)
+     - 1.797 (tt), 1.804 (ss_hot), 1.801 (ss_cold), 1.774 (ff_hot), 1.780 (ff_cold)
      - 1.70 to 1.95
-     - stage bench, extracted
+     - stage bench, stage 1 behind the SHA, extracted
    * - Residue deviation, 40 MS/s
-     - 0.119% (tt), 0.448% (ss_hot), 0.327% (ss_cold), 0.051% (ff_hot), 0.041% (ff_cold)
+     - 0.129% (tt), 0.586% (ss_hot), 0.375% (ss_cold), 0.050% (ff_hot), 0.026% (ff_cold)
      - at most 0.2% FS
-     - stage bench, extracted
+     - stage bench, stage 1 behind the SHA, extracted
    * - Residue deviation, 10 MS/s
-     - 0.081% (tt), 0.085% (ss_hot), 0.082% (ss_cold), 0.036% (ff_hot), 0.076% (ff_cold)
+     - 0.055% (tt), 0.051% (ss_hot), 0.113% (ss_cold), 0.035% (ff_hot), 0.066% (ff_cold)
      - at most 0.2% FS
-     - stage bench, extracted
+     - stage bench, stage 1 behind the SHA, extracted
    * - Output common-mode shift
-     - 17.5% and 18.8% (tt, 40 and 10 MS/s), 15.7% and 17.4% (ss_hot), 15.6% and 17.5% (ss_cold), 19.4% and 19.5% (ff_hot), 19.4% and 20.2% (ff_cold)
+     - 17.8% and 18.5% (tt, 40 and 10 MS/s), 15.7% and 17.3% (ss_hot), 15.7% and 17.3% (ss_cold), 19.3% and 19.3% (ff_hot), 19.5% and 19.9% (ff_cold)
      - at most 20%
-     - stage bench, extracted
+     - stage bench, stage 1 behind the SHA, extracted
    * - Stage under mismatch, tt, 8 samples a mode
-     - gain 1.739 to 1.746 and 1.792 to 1.801; residue deviation 0.115% to 0.130% and 0.066% to 0.095%; common-mode shift 17.2% to 17.9% and 18.5% to 19.0% (40 and 10 MS/s)
+     - gain 1.739 to 1.746 and 1.792 to 1.801; residue deviation 0.115% to 0.130% and 0.066% to 0.095%; common-mode shift 17.2% to 17.9% and 18.5% to 19.0% (40 and 10 MS/s), before the SHA change, on the held-level bench
      - as above
      - stage bench, extracted
    * - Stage memory, 40 MS/s
-     - 1.51 mV (tt), 4.56 mV (ss_hot), 3.43 mV (ss_cold), 0.85 mV (ff_hot)
+     - 1.25 mV (tt), 5.30 mV (ss_hot), 2.97 mV (ss_cold), 0.44 mV (ff_hot), 0.21 mV (ff_cold)
      - 0.6 mV (plan)
-     - stage bench, extracted
+     - stage bench, stage 1 behind the SHA, extracted
    * - Input-referred noise at 85 C
-     - 0.151 to 0.164 LSB rms over the corners and modes
+     - 0.151 and 0.156 LSB rms at tt (10 and 40 MS/s); 0.151 to 0.164 over the corners and modes before the SHA change
      - at most 0.3 LSB rms
      - noise bench, estimate from .noise and kT/C
    * - SHA tracking error, full-scale tone near Nyquist
-     - 0.13 mV at tt, at most 0.50 mV (ss_hot, 40 MS/s)
+     - 0.09 mV at tt, at most 0.40 mV (ss_hot, 40 MS/s)
      - 0.6 mV (project row)
      - SHA bench, schematic
    * - SHA hold drift, ff_hot
-     - 0.072 mV (40 MS/s), 0.187 mV (10 MS/s)
+     - 0.032 mV (40 MS/s), 0.168 mV (10 MS/s)
      - 0.25 mV (project row)
      - SHA bench, schematic
    * - SHA switch stress and junctions
-     - 56 to 97 mV above VDD across some device, junctions forward-biased by 71 to 259 mV, at every corner
+     - 58 to 190 mV above VDD across some device and junctions forward-biased by 183 to 250 mV at every corner, worst in the first four cycles; 37 to 66 mV and 54 to 96 mV after them
      - none above VDD, none forward-biased
      - SHA bench, schematic
    * - Calibrated SNDR, model, 40 MS/s, 4096 points
-     - 47.0 dB at tt (26.4 dB uncalibrated, SFDR 66.8 dB), 46.2 dB at ss_cold, 43.4 dB at ss_hot, 46.9 and 47.5 dB at the fast corners; 47.3 to 47.7 dB at 10 MS/s
+     - 46.4 dB at ss_cold (SFDR 60.2 dB), 43.7 dB at ss_hot (SFDR 55.4 dB); before the SHA change 47.0 dB at tt (26.4 dB uncalibrated, SFDR 66.8 dB), 46.9 and 47.5 dB at the fast corners and 47.3 to 47.7 dB at 10 MS/s
      - at least 44 dB at the slow corners; SFDR 60 dB (stretch)
      - model bench
    * - Model against transistors, stage gain
-     - 0.65% (tt), 2.25% (ss_cold), 3.10% (ss_hot), 0.32% and 0.36% (fast corners) at 40 MS/s; 0.45% to 0.76% at 10 MS/s
+     - 2.25% (ss_cold), 3.10% (ss_hot) at 40 MS/s; before the SHA change 0.65% (tt), 0.32% and 0.36% (fast corners) at 40 MS/s and 0.45% to 0.76% at 10 MS/s
      - at most 1%
      - model bench
    * - Back end
@@ -237,44 +240,48 @@ specification at every corner and mode. Calibrated figures carry the uncalibrate
      - Limit
      - Source
    * - Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs, 64 points
-     - 46.6 dB at tt (28.1 dB uncalibrated), 47.9 dB at ff_hot (27.1), 47.7 dB at ff_cold (28.9); 41.9 dB at ss_cold (26.5) and 43.5 dB at ss_hot (25.6) miss
+     - 47.8 dB at tt (28.3 dB uncalibrated), 44.7 dB at ss_cold (26.7); 43.9 dB at ss_hot (25.1) misses; before the SHA change 47.9 dB at ff_hot (27.1) and 47.7 dB at ff_cold (28.9)
      - at least 44 dB
      - converter bench, whole core, drawn stage extracted, in-run calibration with one conversion a setting
    * - Calibrated SNDR, tt, 40 MS/s, mismatch
-     - 45.7 dB and 46.8 dB (two samples)
+     - 45.7 dB and 46.8 dB (two samples, before the SHA change)
      - at least 44 dB
      - converter bench
    * - Calibrated SNDR, tt, 10 MS/s
-     - 47.5 dB (31.9 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; 16.2 dB before it (design failure note on the 10 MS/s converter). At the other corners, outside the sign-off run (`signoff sim` runs of 2026-12-21 on the same design): 48.5 dB at ss_hot (31.8), 48.3 dB at ss_cold (31.9), 47.2 dB at ff_hot (31.2), 48.2 dB at ff_cold (31.9), with 0.46 to 0.64 mW
+     - Before the SHA change: 47.5 dB (31.9 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; 16.2 dB before it (design failure note on the 10 MS/s converter). At the other corners, outside the sign-off run (`signoff sim` runs of 2026-12-21 on the same design): 48.5 dB at ss_hot (31.8), 48.3 dB at ss_cold (31.9), 47.2 dB at ff_hot (31.2), 48.2 dB at ff_cold (31.9), with 0.46 to 0.64 mW
      - at least 44 dB
      - converter bench
    * - Power, tt
-     - 1.90 mW at 40 MS/s, 0.54 mW at 10 MS/s (VDD times its mean current, plus IREF times VDD); 1.63 to 2.22 mW over the corners at 40 MS/s
+     - 1.94 mW at 40 MS/s (VDD times its mean current, plus IREF times VDD), 1.66 and 1.71 mW at the slow corners; before the SHA change 0.54 mW at 10 MS/s and 1.63 to 2.22 mW over the corners at 40 MS/s
      - at most 2.4 mW and 0.8 mW
      - converter bench
    * - Digital full scale (a -1 dBFS tone)
-     - -0.11 dBFS at tt (codes 12 to 242), +0.25 dBFS at ss_cold, +0.43 dBFS at ss_hot, -0.33 and -0.37 dBFS at the fast corners; -0.55 dBFS at tt, 10 MS/s
+     - -0.10 dBFS at tt (codes 12 to 242), +0.10 dBFS at ss_cold, +0.16 dBFS at ss_hot; before the SHA change -0.33 and -0.37 dBFS at the fast corners
      - within 0.5 dB at tt
      - converter bench
 
 .. include:: results_table.rst
 
-The stage's input common mode follows the converter's fixed point (0.87 V at tt and 0.92 V at
-ss_cold in the 40 MS/s mode), and node A averages 0.31 to 0.35 V in amplify. The follower's current
-source keeps 61 mV (tt) to 170 mV (ff_hot) of saturation margin at the top of the swing, but none at
-the slow corners (-23 mV at ss_cold, -26 mV at ss_hot). The stage gain at ss_hot, 40 MS/s, meets its
-row by 0.0001. The extracted Cp and Cx read 35 to 36 fF and 18 fF by charge conservation.
+The stage rows judge stage 1 in its place, driven by the SHA and loaded by stage 2, with the core's
+load on every phase line. Its input common mode is the SHA's output level, 0.80 V at tt and 0.82 to
+0.86 V at the slow corners in the 40 MS/s mode and 0.62 to 0.77 V at 10 MS/s, where the later stages
+sit at about 0.85 to 0.92 V behind a stage follower. Node A averages 0.31 to 0.33 V in amplify. The
+follower's current source keeps 84 mV (tt) to 187 mV (ff_hot) of saturation margin at the top of the
+swing, and -2 to +1 mV at the slow corners. The stage gain at ss_hot, 40 MS/s, misses its row by
+0.007 (design failure note on stage 1's drive). The extracted Cp and Cx read 33 to 36 fF and 18 fF by
+charge conservation.
 
-Rows still open, with their best figures, are listed in ``signoff/pending``: the stage's residue
-deviation and the converter's SNDR at the slow corners, the common-mode shift at ff_cold (10 MS/s),
-the SHA switch's voltage and junction rules, the model's SNDR and agreement at the slow corners, and
-the drawn stage at three crossed corners (ss_cold_bcs, fs_cold, fs_hot; note on crossed corners).
+Rows still open, with their best figures, are listed in ``signoff/pending``: the stage gain at ss_hot
+(40 MS/s), the stage's residue deviation and the converter's SNDR at the slow corners, the SHA
+switch's voltage and junction rules, the model's SNDR and agreement at the slow corners, and the drawn
+stage at three crossed corners (ss_cold_bcs, fs_cold, fs_hot; note on crossed corners).
 
 Power by block
 --------------
 
-At tt and 40 MS/s the core draws 1.90 mW with the drawn stage extracted (converter bench, sign-off
-run of 2026-12-21), against 1.23 mW with the schematic stage the same day. The difference is the drawn wiring
+At tt and 40 MS/s the core draws 1.94 mW with the drawn stage extracted (converter bench, `signoff
+sim` run of 2026-12-21 on commit 862473e), against 1.23 mW with the schematic stage and the earlier SHA
+on 2026-12-20. The difference is the drawn wiring
 that the phase and switch-control lines charge in every stage (about 100 fF a line, about 9 pF switched
 at 40 MHz in all). The parts measured on their own:
 
@@ -285,8 +292,8 @@ at 40 MHz in all). The parts measured on their own:
      - Power at tt, 40 MS/s
      - Source
    * - SHA
-     - 47 uW
-     - SHA bench, schematic
+     - 84 uW
+     - SHA bench, schematic, `signoff sim` run of 2026-12-21
    * - clock generator with twelve 0.4 pF lines
      - 391 uW
      - clock generator characterisation deck, schematic
@@ -318,18 +325,19 @@ Plots
 
 .. image:: stage_residue.png
 
-Stage residue and its deviation from the least-squares fit at tt and 40 MS/s (stage bench, drawn stage
-extracted, sign-off run of 2026-12-21 on commit a8b4690). The lines at +-1.2 mV mark the 0.2% limit.
+Stage 1's residue and its deviation from the least-squares fit at tt and 40 MS/s (stage bench, stage 1
+behind the SHA, drawn stage extracted, `signoff sim` run of 2026-12-21 on commit 862473e). The lines at
++-1.2 mV mark the 0.2% limit.
 
 .. image:: converter_spectrum.png
 
 Calibrated spectrum of the 64-point record at tt and 40 MS/s (converter bench, whole core with the drawn
-stage extracted, sign-off run of 2026-12-21 on commit a8b4690).
+stage extracted, `signoff sim` run of 2026-12-21 on commit 862473e).
 
 .. image:: sndr_corners.png
 
 Calibrated and uncalibrated SNDR over the corners at 40 MS/s, from the converter bench (transistors,
 drawn stage extracted, 64 points) and from the model bench (4096 points), both from the sign-off run
-named in its title (commit a8b4690).
+named in its title (commit a8b4690, before the SHA change).
 
 The plots are made by ``doc/plots.py`` from run folders.

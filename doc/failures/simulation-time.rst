@@ -109,3 +109,11 @@ nothing else running) took 5471 s (91 minutes) of CI wall time: tests and layout
 minutes, the stage runs until 37 minutes, the eight converter runs from then until 82 minutes (43 to
 45 minutes each), and the flow, the last row in order, from 64 to 91 minutes, which puts it on the critical path. The 60- and 75-minute aims are
 not met; the 120-minute limit is.
+
+Fifth round (2026-12-21). The stage bench now drives stage 1 from the SHA and loads the phase lines
+as the core does. A 20-cycle run at tt took 219 s against 174 s for the held-level bench on the same
+loaded machine (7272 time points against 6298), so a stage run costs about 26% more: about 17 to 18
+minutes at 40 MS/s and 24 minutes at 10 MS/s with eight to ten runs sharing eight cores, against 14
+minutes for the held-level bench in the same conditions. Over the 31 stage runs of a sign-off run that
+adds roughly 60 to 70 CPU minutes, about 8 minutes of wall time on eight cores. A converter run took
+47 minutes at 40 MS/s and over 51 minutes at 10 MS/s with nine runs on eight cores.

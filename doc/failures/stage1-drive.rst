@@ -60,5 +60,12 @@ design's gain at tt, 1.741, is the held bench's figure again (1.7415). Memory at
 mV to 5.3 mV, and the residue deviation and the common-mode shift fall at every corner run, but the
 gain at ss_hot stays 0.007 short. That is about what the stage itself leaves there behind a stiff
 source (1.70007 on the held bench), so the row stays in ``signoff/pending`` with the stage's
-slow-corner rows (design failure note on the slow corners). The follower now runs for about 0.8 ns more
-in each cycle, which adds under 10 uW at 40 MS/s.
+slow-corner rows (design failure note on the slow corners). The larger follower and its longer on time
+raise the SHA's own power from 47 uW to 84 uW at tt, 40 MS/s (SHA bench). The converter bench on the
+kept design gives 47.8 dB at tt, 44.7 dB at ss_cold (41.9 dB before) and 43.9 dB at ss_hot (43.5 dB
+before), 40 MS/s, with 1.94 mW at tt against 1.90 mW.
+
+The SHA bench's switch stress over the whole run rose from 56 to 97 mV above VDD to 58 to 190 mV,
+worst in the first four cycles, which start from a discharged boost capacitor. From the fourth cycle
+on it is 37 to 66 mV, a figure the runs before the change did not keep apart. The row was already
+open (design failure note on the SHA switch).

@@ -15,25 +15,25 @@ Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cm
 
 ## Results
 
-Figures come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690 (both configurations, 91 minutes of CI wall time): the stage and the converter with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads), the SHA on its schematic, the model from the model bench, the back end from its Icarus benches and the OpenROAD flow. The datasheet in `doc/` has every row at every corner and mode from that run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is; this run ends `SIGNOFF OPEN` for the core (every failure on the pending list) and `SIGNOFF PASS` for the drawn stage.
+Figures come from two sets of runs, each with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads). The stage rows, the SHA, noise at tt, the converter at tt and at the slow corners (40 MS/s) and the model at the slow corners come from `signoff sim` runs of 2026-12-21 on commit 862473e, in which the stage bench drives stage 1 from the SHA as in the core. The converter at 10 MS/s, at the fast corners and under mismatch, the stage under mismatch, the model at tt and the fast corners and the back end come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690 (91 minutes of CI wall time), before the SHA's follower was changed and while the stage bench drove a stage from a held level. The datasheet in `doc/` gives each row with its run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is; the sign-off run of a8b4690 ended `SIGNOFF OPEN` for the core (every failure on the pending list) and `SIGNOFF PASS` for the drawn stage.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 46.6 dB at tt (28.1 dB uncalibrated), 47.9 and 47.7 dB at the fast corners, 45.7 and 46.8 dB under mismatch; 41.9 dB at ss_cold and 43.5 dB at ss_hot miss | at least 44 dB | converter bench, extracted stage |
-| Calibrated SNDR, tt, 10 MS/s | 47.5 dB (31.9 dB uncalibrated) | at least 44 dB | converter bench, extracted stage |
-| Power, tt | 1.90 mW at 40 MS/s, 0.54 mW at 10 MS/s | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
-| Digital full scale, 40 MS/s | -0.11 dBFS at tt (codes 12 to 242), +0.25 dBFS at ss_cold | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
-| Stage gain, 40 MS/s | 1.700 (ss_hot, 1.70007) and 1.701 (ss_cold) to 1.755 (ff_hot), 1.741 at tt | 1.70 to 1.95 | stage bench, extracted |
-| Stage gain, 10 MS/s | 1.778 (ff_hot) to 1.804 (ss_hot) | 1.70 to 1.95 | stage bench, extracted |
-| Residue deviation, 40 MS/s | 0.119% (tt), 0.041% (ff_cold); 0.327% at ss_cold and 0.448% at ss_hot miss | at most 0.2% FS | stage bench, extracted |
-| Residue deviation, 10 MS/s | 0.036% (ff_hot) to 0.085% (ss_hot) | at most 0.2% FS | stage bench, extracted |
-| Output common-mode shift | 15.6% (ss_cold, 40 MS/s) to 19.5% (ff_hot, 10 MS/s); 20.2% at ff_cold, 10 MS/s misses | at most 20% | stage bench, extracted |
-| Input-referred noise at 85 C | 0.151 to 0.164 LSB rms | at most 0.3 LSB rms | noise bench, estimate |
-| SHA tracking, full-scale tone near Nyquist | at most 0.50 mV (ss_hot, 40 MS/s) | at most 0.6 mV | SHA bench, schematic |
-| SHA hold drift, ff_hot | 0.072 mV (40 MS/s), 0.187 mV (10 MS/s) | at most 0.25 mV | SHA bench, schematic |
-| SHA switch stress and junctions | 56 to 97 mV above VDD, junctions forward-biased by 71 to 259 mV; not met | at most VDD, none forward-biased | SHA bench, schematic |
-| Calibrated SNDR, model, 40 MS/s, 4096 points | 47.0 dB at tt (SFDR 66.8 dB), 46.2 dB at ss_cold; 43.4 dB at ss_hot misses | at least 44 dB at the slow corners | model bench |
-| Model against transistors, stage gain | 0.32% to 0.76% at tt, the fast corners and 10 MS/s; 2.25% (ss_cold) and 3.10% (ss_hot) at 40 MS/s miss | at most 1% | model bench |
+| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.8 dB at tt (28.3 dB uncalibrated); 44.7 dB at ss_cold (26.7 dB uncalibrated); 43.9 dB at ss_hot misses; 47.9 and 47.7 dB at the fast corners and 45.7 and 46.8 dB under mismatch before the SHA change | at least 44 dB | converter bench, extracted stage |
+| Calibrated SNDR, tt, 10 MS/s | 47.5 dB (31.9 dB uncalibrated) before the SHA change | at least 44 dB | converter bench, extracted stage |
+| Power, tt | 1.94 mW at 40 MS/s; 0.54 mW at 10 MS/s before the SHA change | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
+| Digital full scale, 40 MS/s | -0.10 dBFS at tt (codes 12 to 242), +0.16 dBFS at ss_hot | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
+| Stage gain, 40 MS/s | 1.741 at tt, 1.702 (ss_cold) to 1.751 (ff_hot); 1.693 at ss_hot misses | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
+| Stage gain, 10 MS/s | 1.774 (ff_hot) to 1.804 (ss_hot) | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
+| Residue deviation, 40 MS/s | 0.129% (tt), 0.026% (ff_cold) and 0.050% (ff_hot); 0.375% at ss_cold and 0.586% at ss_hot miss | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
+| Residue deviation, 10 MS/s | 0.035% (ff_hot) to 0.113% (ss_cold) | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
+| Output common-mode shift | 15.7% (slow corners, 40 MS/s) to 19.9% (ff_cold, 10 MS/s) | at most 20% | stage bench, stage 1 behind the SHA, extracted |
+| Input-referred noise at 85 C | 0.151 (10 MS/s) and 0.156 LSB rms (40 MS/s) at tt; up to 0.164 at the fast corners before the SHA change | at most 0.3 LSB rms | noise bench, estimate |
+| SHA tracking, full-scale tone near Nyquist | 0.09 mV at tt, at most 0.40 mV (ss_hot, 40 MS/s) | at most 0.6 mV | SHA bench, schematic |
+| SHA hold drift, ff_hot | 0.032 mV (40 MS/s), 0.168 mV (10 MS/s) | at most 0.25 mV | SHA bench, schematic |
+| SHA switch stress and junctions | 58 to 190 mV above VDD and junctions forward-biased by 183 to 250 mV, worst in the first four cycles (37 to 66 mV and 54 to 96 mV after them); not met | at most VDD, none forward-biased | SHA bench, schematic |
+| Calibrated SNDR, model, 40 MS/s, 4096 points | 46.4 dB at ss_cold; 43.7 dB at ss_hot misses; 47.0 dB at tt (SFDR 66.8 dB) before the SHA change | at least 44 dB at the slow corners | model bench |
+| Model against transistors, stage gain | 2.25% (ss_cold) and 3.10% (ss_hot) at 40 MS/s miss; 0.32% to 0.76% at tt, the fast corners and 10 MS/s before the SHA change | at most 1% | model bench |
 | Back end logic bench, reset test | 0 failures in 17 cases; 0 unknown outputs after reset | 0, 0 | Icarus, RTL around the model |
 | Back end through the OpenROAD flow, 25 ns | 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate) | no violation, no negative slack | stock flow, routed |
 
