@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stage bench figures from the table that benches/stage.sp writes."""
+"""Stage bench figures from the table that benches/stage_bench.inc writes, on the schedule its deck sets."""
 
 import os
 import re
@@ -27,16 +27,54 @@ from palpump.waveform import (  # noqa: E402
 
 C_NOMINAL_FF = 250.0
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-SWEEP = range(9, 73)
-CM_REFERENCE, CM_RAISED, CM_LOWERED = 74, 76, 78
-MEMORY_HELD, MEMORY_AFTER_HIGH, MEMORY_AFTER_LOW = 81, 83, 85
-CAL_CYCLES = (86, 87)
-CYCLES = 89
+EXTRA_CYCLES = 16
 EARLY = 20e-12
 SETTLE_START, SETTLE_SPACING = 3e-9, 1.5e-9
 
 
-def measure(table):
+class Schedule:
+    """DUT cycles of the sweep and, in a full run, of the common-mode, memory and calibration sequences."""
+
+    def __init__(self, settle, levels, cycles):
+        if settle < 1 or levels < 3:
+            raise MeasurementError(f"a schedule of {settle} settling cycles and {levels} levels cannot be read")
+        self.sweep = range(settle, settle + levels)
+        self.cycles = cycles
+        if cycles == settle + levels + 1:
+            self.full = False
+            return
+        if cycles != settle + levels + EXTRA_CYCLES:
+            raise MeasurementError(f"{cycles} cycles match no schedule of {settle} settling cycles and {levels} levels")
+        self.full = True
+        after = settle + levels
+        self.cm_settings = [after + 1, after + 3, after + 5]
+        self.memory_held, self.memory_after_high, self.memory_after_low = after + 8, after + 10, after + 12
+        self.cal_cycles = (after + 13, after + 14)
+
+    def read(self):
+        """Every cycle whose edges are read."""
+        cycles = list(self.sweep)
+        if self.full:
+            cycles += self.cm_settings + [self.memory_held, self.memory_after_high, self.memory_after_low]
+            cycles += list(self.cal_cycles)
+        return np.array(cycles)
+
+
+def deck_schedule(deck_text):
+    """The schedule from the deck's settle, levels and cycles parameters."""
+    values = {}
+    for name in ("settle", "levels", "cycles"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", deck_text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise MeasurementError(f"the deck sets no {name} parameter")
+        try:
+            values[name] = int(match.group(1))
+        except ValueError as error:
+            raise MeasurementError(f"the deck's {name} parameter is not a whole number: {match.group(1)}") from error
+    return Schedule(**values)
+
+
+def measure(table, schedule):
     time = column(table, "time")
     vdd = float(np.median(column(table, "vdd")))
     half = vdd / 2
@@ -48,7 +86,8 @@ def measure(table):
     opening_edges = crossings(time, p2, half, -1)
     amplify_edges = crossings(time, p1e, half, -1)
     amplify_starts = crossings(time, p1, half, 1)
-    sampled, opened, amplified, started = (np.full(CYCLES, np.nan) for _ in range(4))
+    sweep = schedule.sweep
+    sampled, opened, amplified, started = (np.full(schedule.cycles, np.nan) for _ in range(4))
     for edge in sample_edges:
         later_opening = opening_edges[opening_edges > edge]
         later_amplify = amplify_edges[amplify_edges > edge]
@@ -57,7 +96,7 @@ def measure(table):
             continue
         # the settling cycles are not read, and the clock generator may glitch once at power-up
         label = int(round(float(value_at(time, column(table, "cycle"), edge))))
-        if not SWEEP.start <= label < CYCLES:
+        if not sweep.start <= label < schedule.cycles:
             continue
         if not np.isnan(sampled[label]):
             raise MeasurementError(f"cycle {label} has two sampling edges")
@@ -67,9 +106,8 @@ def measure(table):
     def at(name, instants):
         return value_at(time, probe(table, name), instants - EARLY)
 
-    cycles = np.array(list(SWEEP))
-    needed = np.concatenate([cycles, [CM_REFERENCE, CM_RAISED, CM_LOWERED, MEMORY_HELD, MEMORY_AFTER_HIGH,
-                                      MEMORY_AFTER_LOW], CAL_CYCLES])
+    cycles = np.array(list(sweep))
+    needed = schedule.read()
     if (np.any(np.isnan(sampled[needed])) or np.any(np.isnan(amplified[needed])) or np.any(np.isnan(opened[cycles]))
             or np.any(np.isnan(started[cycles]))):
         raise MeasurementError("a cycle lacks its sampling or amplify edge")
@@ -83,11 +121,6 @@ def measure(table):
     gain_at_a, _, _, deviation_at_a = fit_residue(vin[cycles], a_diff[cycles], decision[cycles])
     follower_gain = np.polyfit(a_diff[cycles], residue[cycles], 1)[0]
 
-    common = (at("outp", amplified) + at("outn", amplified)) / 2
-    applied = (at("inp", sampled) + at("inn", sampled)) / 2
-    settings = [CM_REFERENCE, CM_RAISED, CM_LOWERED]
-    cm_shift = cm_shift_pct(common[settings], applied[settings])
-
     def differential(instants):
         return at("outp", instants + EARLY) - at("outn", instants + EARLY)
 
@@ -99,10 +132,6 @@ def measure(table):
     except MeasurementError as error:
         print(f"stage_post: no settling time constant: {error}", file=sys.stderr)
         tau = None
-
-    memory = max(abs(residue[MEMORY_AFTER_HIGH] - residue[MEMORY_HELD]),
-                 abs(residue[MEMORY_AFTER_LOW] - residue[MEMORY_HELD]))
-    cal_leak = max(abs(at("xdut.xhalfp.a", sampled[c]) - at("xdut.xhalfn.a", sampled[c])) for c in CAL_CYCLES)
 
     ratios = []
     for side in ("p", "n"):
@@ -126,7 +155,6 @@ def measure(table):
         "gain": gain,
         "residue_dev_pct": deviation,
         "a_dev_pct": deviation_at_a,
-        "cm_shift_pct": cm_shift,
         "offset_mv": 1e3 * offset,
         "dac_weight_v": weight,
         "u": pump_factor(gain_at_a),
@@ -142,13 +170,23 @@ def measure(table):
         "out_mean_v": float(np.mean(outputs)),
         "input_cm_v": input_cm,
         "cs_headroom_v": float(np.min(vdd - tails)),
-        "memory_mv": 1e3 * memory,
-        "cal_input_mv": 1e3 * cal_leak,
         "decisions_plus": int(np.sum(decision[cycles] == 1)),
         "decisions_minus": int(np.sum(decision[cycles] == -1)),
     }
     if tau is not None:
         figures["settle_tau_ns"] = 1e9 * tau
+
+    # common mode, memory and calibration input, in a full run only
+    if schedule.full:
+        common = (at("outp", amplified) + at("outn", amplified)) / 2
+        applied = (at("inp", sampled) + at("inn", sampled)) / 2
+        settings = schedule.cm_settings
+        figures["cm_shift_pct"] = cm_shift_pct(common[settings], applied[settings])
+        held = residue[schedule.memory_held]
+        figures["memory_mv"] = 1e3 * max(abs(residue[schedule.memory_after_high] - held),
+                                         abs(residue[schedule.memory_after_low] - held))
+        figures["cal_input_mv"] = 1e3 * max(abs(at("xdut.xhalfp.a", sampled[c]) - at("xdut.xhalfn.a", sampled[c]))
+                                            for c in schedule.cal_cycles)
     return figures
 
 
@@ -169,12 +207,14 @@ def printed_figure(log_text, name):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = measure(load_table(os.path.join(folder, "stage.txt")))
         try:
+            with open(os.path.join(folder, "run.sp")) as handle:
+                schedule = deck_schedule(handle.read())
             with open(os.path.join(folder, "run.log")) as handle:
                 log_text = handle.read()
         except OSError as error:
-            raise MeasurementError(f"cannot read the deck's log: {error}") from error
+            raise MeasurementError(f"cannot read the deck or its log: {error}") from error
+        figures = measure(load_table(os.path.join(folder, "stage.txt")), schedule)
         vdsat = printed_figure(log_text, "cs_vdsat_v")
         figures["cs_margin_mv"] = 1e3 * (figures["cs_headroom_v"] - vdsat)
     except MeasurementError as error:

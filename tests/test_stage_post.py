@@ -1,3 +1,5 @@
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -36,3 +38,55 @@ def test_probe_takes_the_schematic_or_the_extracted_name():
     assert stage_post.probe(table, "outp") == [0.8]
     with pytest.raises(MeasurementError):
         stage_post.probe(table, "xdut.xhalfn.a")
+
+
+FULL_DECK = """charge-pump stage 1 behind the SHA
+.param settle = 9
+.param levels = 32
+.param stride = 19
+.param cycles = 57
+.param swept = {settle + levels}
+"""
+
+
+def test_full_schedule_places_every_sequence_after_the_sweep():
+    schedule = stage_post.deck_schedule(FULL_DECK)
+    assert schedule.full
+    assert list(schedule.sweep) == list(range(9, 41))
+    assert schedule.cm_settings == [42, 44, 46]
+    assert (schedule.memory_held, schedule.memory_after_high, schedule.memory_after_low) == (49, 51, 53)
+    assert schedule.cal_cycles == (54, 55)
+    assert list(schedule.read()) == list(range(9, 41)) + [42, 44, 46, 49, 51, 53, 54, 55]
+
+
+def test_short_schedule_reads_the_sweep_alone():
+    deck = FULL_DECK.replace("levels = 32", "levels = 16").replace("cycles = 57", "cycles = 26")
+    schedule = stage_post.deck_schedule(deck)
+    assert not schedule.full
+    assert list(schedule.read()) == list(range(9, 25))
+
+
+def test_schedule_refuses_a_missing_garbled_or_unmatched_parameter():
+    with pytest.raises(MeasurementError):
+        stage_post.deck_schedule(FULL_DECK.replace(".param levels = 32\n", ""))
+    with pytest.raises(MeasurementError):
+        stage_post.deck_schedule(FULL_DECK.replace("settle = 9", "settle = 9.5"))
+    with pytest.raises(MeasurementError):
+        stage_post.deck_schedule(FULL_DECK.replace("cycles = 57", "cycles = {settle + 48}"))
+    with pytest.raises(MeasurementError):
+        stage_post.deck_schedule(FULL_DECK.replace("cycles = 57", "cycles = 56"))
+    with pytest.raises(MeasurementError):
+        stage_post.deck_schedule(FULL_DECK.replace("levels = 32", "levels = 2").replace("cycles = 57", "cycles = 27"))
+
+
+def test_committed_decks_set_readable_schedules_with_a_coprime_stride():
+    full = (ROOT / "benches" / "stage.sp").read_text()
+    short = (ROOT / "benches" / "stage_gain.sp").read_text()
+    assert stage_post.deck_schedule(full).full
+    assert not stage_post.deck_schedule(short).full
+    for deck in (full, short):
+        levels = int(re.search(r"^\.param levels = (\d+)$", deck, re.MULTILINE).group(1))
+        stride = int(re.search(r"^\.param stride = (\d+)$", deck, re.MULTILINE).group(1))
+        assert math.gcd(stride, levels) == 1
+        # a stride near half the range keeps consecutive levels far apart, as the converter's input does
+        assert 0.4 < stride / levels < 0.65
