@@ -582,8 +582,8 @@ The stage bench ran again at the eight crossings on 2026-12-20, now on the drawn
 MODE = 0 delay, then an RC, is held off at this mode), at 40 MS/s with no mismatch: one ``signoff sim benches/crossings.toml stage`` call for the eight, four
 at a time. The limits are the specification's stage rows; memory and the current-source margin are
 printed beside them against the plan's 0.6 mV and 50 mV. The bench then drove the stage from a held
-level through 2 kOhm at the later stages' common mode, as a later stage is driven. It now drives
-stage 1 from the SHA, and the crossings have not been run on it.
+level through 2 kOhm at the later stages' common mode, as a later stage is driven. The runs of stage 1
+behind the SHA follow in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -660,6 +660,88 @@ and 0.222 %, with the current source 18 mV out of saturation at the top of the s
 mV of memory. These are the headroom and memory misses of the locked slow corners, made worse by the
 drawn wiring; they stand in the pending list. The other crossings pass every stage row, with memory
 of 0.69 to 1.5 mV against the plan's 0.6 mV.
+
+Stage 1 behind the SHA at the crossings
+---------------------------------------
+
+The stage bench now drives stage 1 from the SHA as in the core, with stage 2 as its load, the core's
+load on every phase line and a 32-level sweep. We ran it again at the eight crossings on 2026-12-22
+(commit eff521b, drawn stage extracted, 40 MS/s, no mismatch), eight at a time, at 7.8 to 8.4
+CPU-minutes a run. The input common mode is the SHA's output level, 0.73 to 0.86 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 14 12 14 10
+
+   * - Crossing
+     - Gain
+     - Residue deviation
+     - Common-mode shift
+     - Memory
+     - Current-source margin
+     - Rows
+   * - ff_hot_lowvdd
+     - 1.738
+     - 0.066 %
+     - 19.1 %
+     - 0.67 mV
+     - 77 mV
+     - pass
+   * - ss_cold_bcs
+     - 1.683
+     - 0.286 %
+     - 18.4 %
+     - 1.52 mV
+     - -23 mV
+     - fail
+   * - ff_hot_wcs
+     - 1.771
+     - 0.079 %
+     - 16.0 %
+     - 0.86 mV
+     - 220 mV
+     - pass
+   * - ff_cold_wcs
+     - 1.771
+     - 0.037 %
+     - 16.2 %
+     - 0.35 mV
+     - 207 mV
+     - pass
+   * - sf_cold
+     - 1.737
+     - 0.093 %
+     - 17.7 %
+     - 0.69 mV
+     - 62 mV
+     - pass
+   * - sf_hot
+     - 1.737
+     - 0.163 %
+     - 17.5 %
+     - 1.71 mV
+     - 61 mV
+     - pass
+   * - fs_cold
+     - 1.717
+     - 0.174 %
+     - 17.4 %
+     - 1.24 mV
+     - 11 mV
+     - pass
+   * - fs_hot
+     - 1.717
+     - 0.265 %
+     - 17.3 %
+     - 2.61 mV
+     - 5 mV
+     - fail
+
+Stage 1 misses at two crossings. At ss_cold_bcs the gain is 1.683 and the residue deviation 0.286 %,
+with the current source 23 mV out of saturation at the top of the swing and the bcs capacitors raising
+u. At fs_hot the residue deviation is 0.265 %, with 2.6 mV of memory and 5 mV of saturation margin.
+Both stand in the pending list. fs_cold now passes, with a lower input common mode than the held-level
+bench gave and 11 mV of margin.
 
 Not run
 -------

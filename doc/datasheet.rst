@@ -154,10 +154,12 @@ weight step is about 0.001 LSB of the output at tt.
 Results
 -------
 
-The tables below give the main figures of the committed design from `signoff sim` runs of
-2026-12-21 on commit 862473e: the stage bench with stage 1 behind the SHA and the drawn stage
-extracted, the SHA on its schematic, the noise estimate, the converter on transistors with the drawn
-stage extracted at tt and at the slow corners, and the model at the slow corners. Figures marked
+The tables below give the main figures of the committed design. The stage rows, at every corner and
+under mismatch, come from `signoff sim` runs of 2026-12-22 on commit eff521b: the stage bench with
+stage 1 behind the SHA, a 32-level sweep and the drawn stage extracted. The SHA on its schematic, the
+noise estimate, the converter on transistors with the drawn stage extracted at tt (both modes) and at
+the slow corners, and the model at the slow corners come from `signoff sim` runs of 2026-12-21 on
+commit 862473e, which has the same circuits and the 64-level stage bench. Figures marked
 "before the SHA change" come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690
 (91 minutes of CI wall time), whose SHA follower was 8 um at 30 uA and whose stage bench drove a stage
 from a held level. The back end's figures are from that run too, and do not depend on the change.
@@ -172,31 +174,31 @@ that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
      - Limit
      - Source
    * - Stage gain, 40 MS/s
-     - 1.741 (tt), 1.693 (ss_hot), 1.702 (ss_cold), 1.751 (ff_hot), 1.749 (ff_cold)
+     - 1.741 (tt), 1.695 (ss_hot), 1.703 (ss_cold), 1.751 (ff_hot), 1.749 (ff_cold)
      - 1.70 to 1.95
      - stage bench, stage 1 behind the SHA, extracted
    * - Stage gain, 10 MS/s
-     - 1.797 (tt), 1.804 (ss_hot), 1.801 (ss_cold), 1.774 (ff_hot), 1.780 (ff_cold)
+     - 1.796 (tt), 1.804 (ss_hot), 1.800 (ss_cold), 1.774 (ff_hot), 1.780 (ff_cold)
      - 1.70 to 1.95
      - stage bench, stage 1 behind the SHA, extracted
    * - Residue deviation, 40 MS/s
-     - 0.129% (tt), 0.586% (ss_hot), 0.375% (ss_cold), 0.050% (ff_hot), 0.026% (ff_cold)
+     - 0.133% (tt), 0.575% (ss_hot), 0.384% (ss_cold), 0.051% (ff_hot), 0.026% (ff_cold)
      - at most 0.2% FS
      - stage bench, stage 1 behind the SHA, extracted
    * - Residue deviation, 10 MS/s
-     - 0.055% (tt), 0.051% (ss_hot), 0.113% (ss_cold), 0.035% (ff_hot), 0.066% (ff_cold)
+     - 0.047% (tt), 0.049% (ss_hot), 0.106% (ss_cold), 0.039% (ff_hot), 0.062% (ff_cold)
      - at most 0.2% FS
      - stage bench, stage 1 behind the SHA, extracted
    * - Output common-mode shift
-     - 17.8% and 18.5% (tt, 40 and 10 MS/s), 15.7% and 17.3% (ss_hot), 15.7% and 17.3% (ss_cold), 19.3% and 19.3% (ff_hot), 19.5% and 19.9% (ff_cold)
+     - 17.5% and 18.7% (tt, 40 and 10 MS/s), 15.7% and 17.3% (ss_hot), 15.7% and 17.3% (ss_cold), 19.2% and 19.2% (ff_hot), 19.4% and 20.03% (ff_cold)
      - at most 20%
      - stage bench, stage 1 behind the SHA, extracted
    * - Stage under mismatch, tt, 8 samples a mode
-     - gain 1.739 to 1.746 and 1.792 to 1.801; residue deviation 0.115% to 0.130% and 0.066% to 0.095%; common-mode shift 17.2% to 17.9% and 18.5% to 19.0% (40 and 10 MS/s), before the SHA change, on the held-level bench
+     - gain 1.739 to 1.742 and 1.795 to 1.796; residue deviation 0.117% to 0.140% and 0.033% to 0.074%, with 0.213% in sample 4 at 40 MS/s; common-mode shift 17.3% to 17.7% and 18.5% to 19.0% (40 and 10 MS/s)
      - as above
-     - stage bench, extracted
+     - stage bench, stage 1 behind the SHA, extracted
    * - Stage memory, 40 MS/s
-     - 1.25 mV (tt), 5.30 mV (ss_hot), 2.97 mV (ss_cold), 0.44 mV (ff_hot), 0.21 mV (ff_cold)
+     - 1.24 mV (tt), 5.31 mV (ss_hot), 2.89 mV (ss_cold), 0.44 mV (ff_hot), 0.21 mV (ff_cold)
      - 0.6 mV (plan)
      - stage bench, stage 1 behind the SHA, extracted
    * - Input-referred noise at 85 C
@@ -248,11 +250,11 @@ that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
      - at least 44 dB
      - converter bench
    * - Calibrated SNDR, tt, 10 MS/s
-     - Before the SHA change: 47.5 dB (31.9 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; 16.2 dB before it (design failure note on the 10 MS/s converter). At the other corners, outside the sign-off run (`signoff sim` runs of 2026-12-21 on the same design): 48.5 dB at ss_hot (31.8), 48.3 dB at ss_cold (31.9), 47.2 dB at ff_hot (31.2), 48.2 dB at ff_cold (31.9), with 0.46 to 0.64 mW
+     - 49.7 dB (31.7 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; 16.2 dB before that gap (design failure note on the 10 MS/s converter). At the other corners, before the SHA change and outside the sign-off run (`signoff sim` runs of 2026-12-21): 48.5 dB at ss_hot (31.8), 48.3 dB at ss_cold (31.9), 47.2 dB at ff_hot (31.2), 48.2 dB at ff_cold (31.9), with 0.46 to 0.64 mW
      - at least 44 dB
      - converter bench
    * - Power, tt
-     - 1.94 mW at 40 MS/s (VDD times its mean current, plus IREF times VDD), 1.66 and 1.71 mW at the slow corners; before the SHA change 0.54 mW at 10 MS/s and 1.63 to 2.22 mW over the corners at 40 MS/s
+     - 1.94 mW at 40 MS/s (VDD times its mean current, plus IREF times VDD) and 0.546 mW at 10 MS/s; 1.66 and 1.71 mW at the slow corners at 40 MS/s; before the SHA change 1.63 to 2.22 mW over the corners at 40 MS/s
      - at most 2.4 mW and 0.8 mW
      - converter bench
    * - Digital full scale (a -1 dBFS tone)
@@ -266,15 +268,18 @@ The stage rows judge stage 1 in its place, driven by the SHA and loaded by stage
 load on every phase line. Its input common mode is the SHA's output level, 0.80 V at tt and 0.82 to
 0.86 V at the slow corners in the 40 MS/s mode and 0.62 to 0.77 V at 10 MS/s, where the later stages
 sit at about 0.85 to 0.92 V behind a stage follower. Node A averages 0.31 to 0.33 V in amplify. The
-follower's current source keeps 84 mV (tt) to 187 mV (ff_hot) of saturation margin at the top of the
-swing, and -2 to +1 mV at the slow corners. The stage gain at ss_hot, 40 MS/s, misses its row by
-0.007 (design failure note on stage 1's drive). The extracted Cp and Cx read 33 to 36 fF and 18 fF by
+follower's current source keeps 89 mV (tt) to 189 mV (ff_hot) of saturation margin at the top of the
+swing, and -8 to +2 mV at the slow corners, in the 40 MS/s mode. The stage gain at ss_hot, 40 MS/s,
+misses its row by 0.005 (design failure note on stage 1's drive). One of the eight mismatch samples at
+tt, 40 MS/s, has a level within about 1 mV of a comparator threshold. Its decision comes 4.7 ns after
+sampling, which leaves that residue 1.3 mV short (0.213%). The extracted Cp and Cx read 33 to 36 fF and 18 fF by
 charge conservation.
 
 Rows still open, with their best figures, are listed in ``signoff/pending``: the stage gain at ss_hot
-(40 MS/s), the stage's residue deviation and the converter's SNDR at the slow corners, the SHA
+(40 MS/s), the stage's residue deviation at the slow corners and in that mismatch sample, its
+common-mode shift at ff_cold (10 MS/s), the converter's SNDR at ss_hot, the SHA
 switch's voltage and junction rules, the model's SNDR and agreement at the slow corners, and the drawn
-stage at three crossed corners (ss_cold_bcs, fs_cold, fs_hot; note on crossed corners).
+stage at two crossed corners (ss_cold_bcs, fs_hot; note on crossed corners).
 
 Power by block
 --------------

@@ -117,3 +117,47 @@ minutes at 40 MS/s and 24 minutes at 10 MS/s with eight to ten runs sharing eigh
 minutes for the held-level bench in the same conditions. Over the 31 stage runs of a sign-off run that
 adds roughly 60 to 70 CPU minutes, about 8 minutes of wall time on eight cores. A converter run took
 47 minutes at 40 MS/s and over 51 minutes at 10 MS/s with nine runs on eight cores.
+
+Sixth round (2026-12-22). The sign-off run of commit ab2396c on a clean clone did not finish within the
+session, and its stage runs took 19 to 25 minutes of wall time at 40 MS/s and 26 to 31 minutes at
+10 MS/s, with eleven runs on eight cores. Development runs on the same machine at the time make those
+figures high. In one set of conditions (eight to twelve runs on eight cores), a 64-level run of the
+SHA-driven bench took 14.3 CPU minutes at tt, 40 MS/s, and 20.5 at tt, 10 MS/s, and the landed
+held-level bench of commit bd1aaab took 12.1. ngspice spends 82% of such a run evaluating devices, at
+3.9 Newton iterations a time point, and 26% of the time points are rejected. 75% of the accepted points
+lie in the first tenth of each half cycle, after the clock edges. Neither the SHA nor the phase-line
+loads set the cost: with the SHA replaced by a held source a 20-cycle run took as long, and without the
+loads it took 8% less. Stage 2 as the load costs about a quarter.
+
+The stage bench now sweeps 32 levels in place of 64 (57 cycles against 89), and the drawn stage's
+configuration, which judges only the gain, runs a 16-level deck of the same bench (26 cycles). On the
+ten corners and modes the 32-level figures stay within 0.0016 of the 64-level gains and within 0.011
+points of their residue deviations, but the common-mode shift at ff_cold, 10 MS/s, reads 20.03%
+against 19.88%, and one mismatch sample at tt, 40 MS/s, puts a level within 1 mV of a comparator
+threshold and reads 0.213%. The common-mode row is listed as pending again, and the residue deviation
+row already was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes a run (eight to twelve runs on eight cores)
+     - Runs in a whole sign-off
+   * - stage, 32 levels
+     - 9.5 to 10.2 at 40 MS/s, 11.9 to 13.9 at 10 MS/s
+     - 26 in palpump
+   * - stage, 16-level gain deck
+     - 4.4 to 4.8
+     - 5 in stage
+   * - converter, tt, 40 MS/s
+     - 42
+     - 8
+   * - model
+     - about 6 (3.5 of them the clocked stage, 2.3 the SHA)
+     - 10, and 2 more for the planted fault
+
+Three cuts were measured and not kept. KLU took the converter at tt from 42 to 33.5 CPU minutes, but
+its stage-8 calibration weight came out 1.5 in place of 3, and the calibrated SNDR fell from 47.8 to
+45.3 dB with the uncalibrated figure unchanged. In the stage bench KLU saved 6%. Five settling cycles
+in place of nine left the first sweep level 2 mV off at ss_cold, 10 MS/s (residue deviation 0.339%
+against 0.106%).

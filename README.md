@@ -15,19 +15,19 @@ Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cm
 
 ## Results
 
-Figures come from two sets of runs, each with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads). The stage rows, the SHA, noise at tt, the converter at tt and at the slow corners (40 MS/s) and the model at the slow corners come from `signoff sim` runs of 2026-12-21 on commit 862473e, in which the stage bench drives stage 1 from the SHA as in the core. The converter at 10 MS/s, at the fast corners and under mismatch, the stage under mismatch, the model at tt and the fast corners and the back end come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690 (91 minutes of CI wall time), before the SHA's follower was changed and while the stage bench drove a stage from a held level. The datasheet in `doc/` gives each row with its run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is; the sign-off run of a8b4690 ended `SIGNOFF OPEN` for the core (every failure on the pending list) and `SIGNOFF PASS` for the drawn stage.
+Figures come from two sets of runs, each with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads). The stage rows, at every corner and under mismatch, come from `signoff sim` runs of 2026-12-22 on commit eff521b, in which the stage bench drives stage 1 from the SHA as in the core and sweeps 32 levels. The SHA, noise at tt, the converter at tt (both modes) and at the slow corners (40 MS/s) and the model at the slow corners come from `signoff sim` runs of 2026-12-21 on commit 862473e, which has the same circuits. The converter at the fast corners and under mismatch, the model at tt and the fast corners and the back end come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690 (91 minutes of CI wall time), before the SHA's follower was changed and while the stage bench drove a stage from a held level. The datasheet in `doc/` gives each row with its run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is; the sign-off run of a8b4690 ended `SIGNOFF OPEN` for the core (every failure on the pending list) and `SIGNOFF PASS` for the drawn stage.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.8 dB at tt (28.3 dB uncalibrated); 44.7 dB at ss_cold (26.7 dB uncalibrated); 43.9 dB at ss_hot misses; 47.9 and 47.7 dB at the fast corners and 45.7 and 46.8 dB under mismatch before the SHA change | at least 44 dB | converter bench, extracted stage |
-| Calibrated SNDR, tt, 10 MS/s | 47.5 dB (31.9 dB uncalibrated) before the SHA change | at least 44 dB | converter bench, extracted stage |
-| Power, tt | 1.94 mW at 40 MS/s; 0.54 mW at 10 MS/s before the SHA change | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
+| Calibrated SNDR, tt, 10 MS/s | 49.7 dB (31.7 dB uncalibrated) | at least 44 dB | converter bench, extracted stage |
+| Power, tt | 1.94 mW at 40 MS/s; 0.546 mW at 10 MS/s | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
 | Digital full scale, 40 MS/s | -0.10 dBFS at tt (codes 12 to 242), +0.16 dBFS at ss_hot | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
-| Stage gain, 40 MS/s | 1.741 at tt, 1.702 (ss_cold) to 1.751 (ff_hot); 1.693 at ss_hot misses | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
+| Stage gain, 40 MS/s | 1.741 at tt, 1.703 (ss_cold) to 1.751 (ff_hot), 1.739 to 1.742 under mismatch at tt; 1.695 at ss_hot misses | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
 | Stage gain, 10 MS/s | 1.774 (ff_hot) to 1.804 (ss_hot) | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
-| Residue deviation, 40 MS/s | 0.129% (tt), 0.026% (ff_cold) and 0.050% (ff_hot); 0.375% at ss_cold and 0.586% at ss_hot miss | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
-| Residue deviation, 10 MS/s | 0.035% (ff_hot) to 0.113% (ss_cold) | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
-| Output common-mode shift | 15.7% (slow corners, 40 MS/s) to 19.9% (ff_cold, 10 MS/s) | at most 20% | stage bench, stage 1 behind the SHA, extracted |
+| Residue deviation, 40 MS/s | 0.133% (tt), 0.026% (ff_cold) and 0.051% (ff_hot); 0.384% at ss_cold, 0.575% at ss_hot and 0.213% in one of eight mismatch samples at tt miss | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
+| Residue deviation, 10 MS/s | 0.039% (ff_hot) to 0.106% (ss_cold) | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
+| Output common-mode shift | 15.7% (slow corners, 40 MS/s) to 19.4% (ff_cold, 40 MS/s); 20.03% at ff_cold, 10 MS/s, misses | at most 20% | stage bench, stage 1 behind the SHA, extracted |
 | Input-referred noise at 85 C | 0.151 (10 MS/s) and 0.156 LSB rms (40 MS/s) at tt; up to 0.164 at the fast corners before the SHA change | at most 0.3 LSB rms | noise bench, estimate |
 | SHA tracking, full-scale tone near Nyquist | 0.09 mV at tt, at most 0.40 mV (ss_hot, 40 MS/s) | at most 0.6 mV | SHA bench, schematic |
 | SHA hold drift, ff_hot | 0.032 mV (40 MS/s), 0.168 mV (10 MS/s) | at most 0.25 mV | SHA bench, schematic |
@@ -37,7 +37,7 @@ Figures come from two sets of runs, each with the drawn stage extracted (the oth
 | Back end logic bench, reset test | 0 failures in 17 cases; 0 unknown outputs after reset | 0, 0 | Icarus, RTL around the model |
 | Back end through the OpenROAD flow, 25 ns | 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate) | no violation, no negative slack | stock flow, routed |
 
-The drawn stage is 189.3 um by 113.8 um (21,545 um2) and passes DRC and LVS. The note on crossed corners in `doc/` has each block's shortest bench at the crossings the specification's ranges allow (the schematic stage of the previous revision), and the drawn stage again at the eight crossings. The datasheet in `doc/` has the ports, the timing, the back end's registers, the results and the plots; the design review table and the design failure notes are in `doc/` too. The CI wall time is recorded in the design failure note on simulation time.
+The drawn stage is 189.3 um by 113.8 um (21,545 um2) and passes DRC and LVS. The note on crossed corners in `doc/` has each block's shortest bench at the crossings the specification's ranges allow (the schematic stage of the previous revision), and the drawn stage again at the eight crossings, last with stage 1 behind the SHA. The datasheet in `doc/` has the ports, the timing, the back end's registers, the results and the plots; the design review table and the design failure notes are in `doc/` too. The CI wall time is recorded in the design failure note on simulation time.
 
 ## Setting up and running
 
