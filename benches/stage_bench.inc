@@ -10,13 +10,16 @@
 * P2 (CLK low, the first half of each cycle) while the DUT samples, and tracks in P1. The ADC input takes
 * the level of DUT cycle k+1 at 3 ns after CLK falls in cycle k, inside the SHA's hold, and CAL switches
 * 1.5 ns after CLK falls, inside the DUT's reset pulse (at 10 MS/s in the wider gap before it).
-* The including deck sets settle, levels, stride and cycles. DUT cycles 0 to settle-1 settle, then the
-* sweep takes each level once, in steps of the stride (coprime with the level count), and a run long
-* enough goes on with six cycles of common mode at 0, +step and -step, seven of the memory sequence
-* x x x +FS x -FS x, and two of CAL high with +-0.2 V on the input.
+* The including deck sets settle, levels, stride, with_cm, with_memory, with_cal and cycles. DUT cycles
+* 0 to settle-1 settle, then the sweep takes each level once, in steps of the stride (coprime with the
+* level count). The sequences that the deck asks for follow in this order: six cycles of common mode
+* at 0, +step and -step, seven of the memory sequence x x x +FS x -FS x, and two of CAL high with
+* +-0.2 V on the input. One more cycle ends the run.
 .param period = {mode > 0.5 ? 25n : 100n}
 .param step = {period/50}
 .param swept = {settle + levels}
+.param memstart = {swept + 6*with_cm}
+.param calstart = {memstart + 7*with_memory}
 * the SHA's gain is about 0.86, so these put about 0.275 V and 0.125 V on the DUT's input
 .param full = 0.32
 .param xlevel = 0.145
@@ -67,16 +70,13 @@ bcycle cycle 0 v = { floor((time - 1.5n)/period) }
 blevel level 0 v = { floor((time - 3n)/period) + 1 }
 bvd vd 0 v = { v(level) < settle ? 0 :
 + v(level) < swept ? -full + 2*full/(levels-1)*(stride*(v(level)-settle) - levels*floor(stride*(v(level)-settle)/levels)) :
-+ v(level) < swept+6 ? 0 :
-+ v(level) < swept+9 ? xlevel :
-+ v(level) < swept+10 ? full :
-+ v(level) < swept+11 ? xlevel :
-+ v(level) < swept+12 ? -full :
-+ v(level) < swept+13 ? xlevel :
-+ v(level) < swept+14 ? 0.2 : -0.2 }
-bcm vcm 0 v = { 0.6 + (v(level) >= swept+2 && v(level) < swept+4 ? cmstep : 0)
-+ - (v(level) >= swept+4 && v(level) < swept+6 ? cmstep : 0) }
-bcal calsrc 0 v = { v(cycle) >= swept+13 && v(cycle) < swept+15 ? vdd : 0 }
++ v(level) < memstart ? 0 :
++ v(level) < calstart ? (v(level) < memstart+3 ? xlevel : v(level) < memstart+4 ? full :
++ v(level) < memstart+5 ? xlevel : v(level) < memstart+6 ? -full : xlevel) :
++ v(level) < calstart + 2*with_cal ? (v(level) < calstart+1 ? 0.2 : -0.2) : 0 }
+bcm vcm 0 v = { 0.6 + with_cm*(v(level) >= swept+2 && v(level) < swept+4 ? cmstep : 0)
++ - with_cm*(v(level) >= swept+4 && v(level) < swept+6 ? cmstep : 0) }
+bcal calsrc 0 v = { with_cal > 0.5 && v(cycle) >= calstart && v(cycle) < calstart+2 ? vdd : 0 }
 binp insrcp 0 v = { v(vcm) + v(vd)/2 }
 binn insrcn 0 v = { v(vcm) - v(vd)/2 }
 rinp insrcp vinp 50

@@ -27,43 +27,42 @@ from palpump.waveform import (  # noqa: E402
 
 C_NOMINAL_FF = 250.0
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-EXTRA_CYCLES = 16
 EARLY = 20e-12
 SETTLE_START, SETTLE_SPACING = 3e-9, 1.5e-9
 
 
 class Schedule:
-    """DUT cycles of the sweep and, in a full run, of the common-mode, memory and calibration sequences."""
+    """DUT cycles of the sweep and of the common-mode, memory and calibration-input sequences that follow."""
 
-    def __init__(self, settle, levels, cycles):
+    def __init__(self, settle, levels, cycles, with_cm, with_memory, with_cal):
         if settle < 1 or levels < 3:
             raise MeasurementError(f"a schedule of {settle} settling cycles and {levels} levels cannot be read")
+        if any(flag not in (0, 1) for flag in (with_cm, with_memory, with_cal)):
+            raise MeasurementError("the deck's sequence switches must be 0 or 1")
         self.sweep = range(settle, settle + levels)
         self.cycles = cycles
-        if cycles == settle + levels + 1:
-            self.full = False
-            return
-        if cycles != settle + levels + EXTRA_CYCLES:
-            raise MeasurementError(f"{cycles} cycles match no schedule of {settle} settling cycles and {levels} levels")
-        self.full = True
+        self.with_cm, self.with_memory, self.with_cal = bool(with_cm), bool(with_memory), bool(with_cal)
         after = settle + levels
-        self.cm_settings = [after + 1, after + 3, after + 5]
-        self.memory_held, self.memory_after_high, self.memory_after_low = after + 8, after + 10, after + 12
-        self.cal_cycles = (after + 13, after + 14)
+        memory_start = after + 6 * with_cm
+        cal_start = memory_start + 7 * with_memory
+        if cycles != cal_start + 2 * with_cal + 1:
+            raise MeasurementError(f"{cycles} cycles do not match the schedule that the deck's parameters set")
+        self.cm_settings = [after + 1, after + 3, after + 5] if with_cm else []
+        self.memory_cycles = [memory_start + 2, memory_start + 4, memory_start + 6] if with_memory else []
+        self.cal_cycles = [cal_start, cal_start + 1] if with_cal else []
 
     def read(self):
         """Every cycle whose edges are read."""
-        cycles = list(self.sweep)
-        if self.full:
-            cycles += self.cm_settings + [self.memory_held, self.memory_after_high, self.memory_after_low]
-            cycles += list(self.cal_cycles)
-        return np.array(cycles)
+        return np.array(list(self.sweep) + self.cm_settings + self.memory_cycles + self.cal_cycles)
+
+
+SCHEDULE_PARAMETERS = ("settle", "levels", "cycles", "with_cm", "with_memory", "with_cal")
 
 
 def deck_schedule(deck_text):
-    """The schedule from the deck's settle, levels and cycles parameters."""
+    """The schedule from the deck's own parameters."""
     values = {}
-    for name in ("settle", "levels", "cycles"):
+    for name in SCHEDULE_PARAMETERS:
         match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", deck_text, re.MULTILINE | re.IGNORECASE)
         if not match:
             raise MeasurementError(f"the deck sets no {name} parameter")
@@ -176,15 +175,16 @@ def measure(table, schedule):
     if tau is not None:
         figures["settle_tau_ns"] = 1e9 * tau
 
-    # common mode, memory and calibration input, in a full run only
-    if schedule.full:
+    # the sequences that the deck runs after the sweep
+    if schedule.with_cm:
         common = (at("outp", amplified) + at("outn", amplified)) / 2
         applied = (at("inp", sampled) + at("inn", sampled)) / 2
         settings = schedule.cm_settings
         figures["cm_shift_pct"] = cm_shift_pct(common[settings], applied[settings])
-        held = residue[schedule.memory_held]
-        figures["memory_mv"] = 1e3 * max(abs(residue[schedule.memory_after_high] - held),
-                                         abs(residue[schedule.memory_after_low] - held))
+    if schedule.with_memory:
+        held, after_high, after_low = residue[schedule.memory_cycles]
+        figures["memory_mv"] = 1e3 * max(abs(after_high - held), abs(after_low - held))
+    if schedule.with_cal:
         figures["cal_input_mv"] = 1e3 * max(abs(at("xdut.xhalfp.a", sampled[c]) - at("xdut.xhalfn.a", sampled[c]))
                                             for c in schedule.cal_cycles)
     return figures

@@ -190,7 +190,7 @@ that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
      - at most 0.2% FS
      - stage bench, stage 1 behind the SHA, extracted
    * - Output common-mode shift
-     - 17.5% and 18.7% (tt, 40 and 10 MS/s), 15.7% and 17.3% (ss_hot), 15.7% and 17.3% (ss_cold), 19.2% and 19.2% (ff_hot), 19.4% and 20.03% (ff_cold)
+     - 17.5% and 18.7% (tt, 40 and 10 MS/s), 15.7% and 17.3% (ss_hot), 15.7% and 17.3% (ss_cold), 19.2% and 19.2% (ff_hot), 19.4% and 20.03% (ff_cold; 20.12% at 10 MS/s with the common-mode cycles last in the run, as committed)
      - at most 20%
      - stage bench, stage 1 behind the SHA, extracted
    * - Stage under mismatch, tt, 8 samples a mode
@@ -198,9 +198,9 @@ that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
      - as above
      - stage bench, stage 1 behind the SHA, extracted
    * - Stage memory, 40 MS/s
-     - 1.24 mV (tt), 5.31 mV (ss_hot), 2.89 mV (ss_cold), 0.44 mV (ff_hot), 0.21 mV (ff_cold)
+     - 1.22 mV (tt), 5.33 mV (ss_hot), 3.06 mV (ss_cold), 0.46 mV (ff_hot), 0.19 mV (ff_cold)
      - 0.6 mV (plan)
-     - stage bench, stage 1 behind the SHA, extracted
+     - the drawn stage's deck of the stage bench (16 levels, then the memory sequence), stage 1 behind the SHA, extracted, `signoff sim` runs of 2026-12-22
    * - Input-referred noise at 85 C
      - 0.151 and 0.156 LSB rms at tt (10 and 40 MS/s); 0.151 to 0.164 over the corners and modes before the SHA change
      - at most 0.3 LSB rms

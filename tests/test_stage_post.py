@@ -44,6 +44,9 @@ FULL_DECK = """charge-pump stage 1 behind the SHA
 .param settle = 9
 .param levels = 32
 .param stride = 19
+.param with_cm = 1
+.param with_memory = 1
+.param with_cal = 1
 .param cycles = 57
 .param swept = {settle + levels}
 """
@@ -51,24 +54,32 @@ FULL_DECK = """charge-pump stage 1 behind the SHA
 
 def test_full_schedule_places_every_sequence_after_the_sweep():
     schedule = stage_post.deck_schedule(FULL_DECK)
-    assert schedule.full
     assert list(schedule.sweep) == list(range(9, 41))
     assert schedule.cm_settings == [42, 44, 46]
-    assert (schedule.memory_held, schedule.memory_after_high, schedule.memory_after_low) == (49, 51, 53)
-    assert schedule.cal_cycles == (54, 55)
+    assert schedule.memory_cycles == [49, 51, 53]
+    assert schedule.cal_cycles == [54, 55]
     assert list(schedule.read()) == list(range(9, 41)) + [42, 44, 46, 49, 51, 53, 54, 55]
 
 
-def test_short_schedule_reads_the_sweep_alone():
-    deck = FULL_DECK.replace("levels = 32", "levels = 16").replace("cycles = 57", "cycles = 26")
-    schedule = stage_post.deck_schedule(deck)
-    assert not schedule.full
-    assert list(schedule.read()) == list(range(9, 25))
+def test_schedule_moves_later_sequences_up_when_one_is_left_out():
+    core = (FULL_DECK.replace("with_memory = 1", "with_memory = 0").replace("with_cal = 1", "with_cal = 0")
+            .replace("cycles = 57", "cycles = 48"))
+    schedule = stage_post.deck_schedule(core)
+    assert schedule.with_cm and not schedule.with_memory and not schedule.with_cal
+    assert list(schedule.read()) == list(range(9, 41)) + [42, 44, 46]
+    drawn = (FULL_DECK.replace("levels = 32", "levels = 16").replace("with_cm = 1", "with_cm = 0")
+             .replace("cycles = 57", "cycles = 35"))
+    schedule = stage_post.deck_schedule(drawn)
+    assert schedule.cm_settings == []
+    assert schedule.memory_cycles == [27, 29, 31]
+    assert schedule.cal_cycles == [32, 33]
 
 
 def test_schedule_refuses_a_missing_garbled_or_unmatched_parameter():
     with pytest.raises(MeasurementError):
         stage_post.deck_schedule(FULL_DECK.replace(".param levels = 32\n", ""))
+    with pytest.raises(MeasurementError):
+        stage_post.deck_schedule(FULL_DECK.replace(".param with_cal = 1\n", ""))
     with pytest.raises(MeasurementError):
         stage_post.deck_schedule(FULL_DECK.replace("settle = 9", "settle = 9.5"))
     with pytest.raises(MeasurementError):
@@ -76,15 +87,19 @@ def test_schedule_refuses_a_missing_garbled_or_unmatched_parameter():
     with pytest.raises(MeasurementError):
         stage_post.deck_schedule(FULL_DECK.replace("cycles = 57", "cycles = 56"))
     with pytest.raises(MeasurementError):
+        stage_post.deck_schedule(FULL_DECK.replace("with_cm = 1", "with_cm = 2"))
+    with pytest.raises(MeasurementError):
         stage_post.deck_schedule(FULL_DECK.replace("levels = 32", "levels = 2").replace("cycles = 57", "cycles = 27"))
 
 
 def test_committed_decks_set_readable_schedules_with_a_coprime_stride():
-    full = (ROOT / "benches" / "stage.sp").read_text()
-    short = (ROOT / "benches" / "stage_gain.sp").read_text()
-    assert stage_post.deck_schedule(full).full
-    assert not stage_post.deck_schedule(short).full
-    for deck in (full, short):
+    core = (ROOT / "benches" / "stage.sp").read_text()
+    drawn = (ROOT / "benches" / "stage_gain.sp").read_text()
+    # the core's rows need the common-mode cycles, and the drawn stage's deck prints memory and the
+    # calibration input
+    assert stage_post.deck_schedule(core).with_cm
+    assert stage_post.deck_schedule(drawn).with_memory and stage_post.deck_schedule(drawn).with_cal
+    for deck in (core, drawn):
         levels = int(re.search(r"^\.param levels = (\d+)$", deck, re.MULTILINE).group(1))
         stride = int(re.search(r"^\.param stride = (\d+)$", deck, re.MULTILINE).group(1))
         assert math.gcd(stride, levels) == 1

@@ -137,18 +137,28 @@ against 19.88%, and one mismatch sample at tt, 40 MS/s, puts a level within 1 mV
 threshold and reads 0.213%. The common-mode row is listed as pending again, and the residue deviation
 row already was.
 
+A sign-off run of commit 5745ec6 on a clean clone, with nothing else running, had its 26 stage runs
+take 10 to 12 minutes each at 40 MS/s and 15 at 10 MS/s, so the last of them ended at about 50
+minutes. The model runs come next in the queue and the converter runs after them, which put the end
+near 100 minutes, so the run was stopped at 41 minutes. The memory and calibration-input cycles, which
+no row of the core judges, then moved to the drawn stage's deck. The core's stage runs are 48 cycles
+long, and the drawn stage's five runs 35. The sweep and the common-mode cycles run as before, so the
+gain and the residue deviation stay the same. The common-mode shift stays at 17.469% at tt, 40 MS/s,
+but reads 20.12% against 20.03% at ff_cold, 10 MS/s, because the cycle after the common-mode cycles
+now carries 0 V in place of the memory sequence's first level.
+
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - CPU minutes a run (eight to twelve runs on eight cores)
      - Runs in a whole sign-off
-   * - stage, 32 levels
+   * - stage, 32 levels, with the memory and calibration-input cycles (57 cycles)
      - 9.5 to 10.2 at 40 MS/s, 11.9 to 13.9 at 10 MS/s
-     - 26 in palpump
-   * - stage, 16-level gain deck
+     - 26 in palpump, until it moved to 48 cycles
+   * - stage, 16-level gain deck (26 cycles)
      - 4.4 to 4.8
-     - 5 in stage
+     - 5 in stage, until it moved to 35 cycles
    * - converter, tt, 40 MS/s
      - 42
      - 8

@@ -27,7 +27,7 @@ Figures come from two sets of runs, each with the drawn stage extracted (the oth
 | Stage gain, 10 MS/s | 1.774 (ff_hot) to 1.804 (ss_hot) | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
 | Residue deviation, 40 MS/s | 0.133% (tt), 0.026% (ff_cold) and 0.051% (ff_hot); 0.384% at ss_cold, 0.575% at ss_hot and 0.213% in one of eight mismatch samples at tt miss | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
 | Residue deviation, 10 MS/s | 0.039% (ff_hot) to 0.106% (ss_cold) | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
-| Output common-mode shift | 15.7% (slow corners, 40 MS/s) to 19.4% (ff_cold, 40 MS/s); 20.03% at ff_cold, 10 MS/s, misses | at most 20% | stage bench, stage 1 behind the SHA, extracted |
+| Output common-mode shift | 15.7% (slow corners, 40 MS/s) to 19.4% (ff_cold, 40 MS/s); 20.03% at ff_cold, 10 MS/s, misses (20.12% with the common-mode cycles last in the run) | at most 20% | stage bench, stage 1 behind the SHA, extracted |
 | Input-referred noise at 85 C | 0.151 (10 MS/s) and 0.156 LSB rms (40 MS/s) at tt; up to 0.164 at the fast corners before the SHA change | at most 0.3 LSB rms | noise bench, estimate |
 | SHA tracking, full-scale tone near Nyquist | 0.09 mV at tt, at most 0.40 mV (ss_hot, 40 MS/s) | at most 0.6 mV | SHA bench, schematic |
 | SHA hold drift, ff_hot | 0.032 mV (40 MS/s), 0.168 mV (10 MS/s) | at most 0.25 mV | SHA bench, schematic |
