@@ -18,7 +18,9 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-THREADS = 2
+# The flow runs last in the sign-off queue, beside the longest converter run, so it takes every core.
+# Eight threads and two give the same routed design and slacks.
+THREADS = 8
 
 
 class FlowError(Exception):

@@ -75,21 +75,22 @@ def test_schedule_moves_later_sequences_up_when_one_is_left_out():
     assert schedule.cal_cycles == [32, 33]
 
 
-def test_schedule_refuses_a_missing_garbled_or_unmatched_parameter():
+@pytest.mark.parametrize("old, new", [
+    (".param levels = 32\n", ""),
+    (".param with_cal = 1\n", ""),
+    ("settle = 9", "settle = 9.5"),
+    ("cycles = 57", "cycles = {settle + 48}"),
+    ("cycles = 57", "cycles = 56"),
+    ("with_cm = 1", "with_cm = 2"),
+    ("levels = 32", "levels = 2"),
+])
+def test_schedule_refuses_a_missing_garbled_or_unmatched_parameter(old, new):
+    deck = FULL_DECK.replace(old, new)
+    if new == "levels = 2":
+        deck = deck.replace("cycles = 57", "cycles = 27")
+    assert deck != FULL_DECK
     with pytest.raises(MeasurementError):
-        stage_post.deck_schedule(FULL_DECK.replace(".param levels = 32\n", ""))
-    with pytest.raises(MeasurementError):
-        stage_post.deck_schedule(FULL_DECK.replace(".param with_cal = 1\n", ""))
-    with pytest.raises(MeasurementError):
-        stage_post.deck_schedule(FULL_DECK.replace("settle = 9", "settle = 9.5"))
-    with pytest.raises(MeasurementError):
-        stage_post.deck_schedule(FULL_DECK.replace("cycles = 57", "cycles = {settle + 48}"))
-    with pytest.raises(MeasurementError):
-        stage_post.deck_schedule(FULL_DECK.replace("cycles = 57", "cycles = 56"))
-    with pytest.raises(MeasurementError):
-        stage_post.deck_schedule(FULL_DECK.replace("with_cm = 1", "with_cm = 2"))
-    with pytest.raises(MeasurementError):
-        stage_post.deck_schedule(FULL_DECK.replace("levels = 32", "levels = 2").replace("cycles = 57", "cycles = 27"))
+        stage_post.deck_schedule(deck)
 
 
 def test_committed_decks_set_readable_schedules_with_a_coprime_stride():

@@ -171,3 +171,23 @@ its stage-8 calibration weight came out 1.5 in place of 3, and the calibrated SN
 45.3 dB with the uncalibrated figure unchanged. In the stage bench KLU saved 6%. Five settling cycles
 in place of nine left the first sweep level 2 mV off at ss_cold, 10 MS/s (residue deviation 0.339%
 against 0.106%).
+
+Seventh round (2026-12-22). The sign-off run of commit d84826d on a clean clone (both configurations,
+eight cores, nothing else running) took 8220 s (137 minutes) of CI wall time, over the 120-minute limit.
+Its file times give the chain that sets it. Runs start in the order of the specification's rows, so the
+26 stage runs and the drawn stage's five fill the cores until 44 minutes, the model runs until about 52,
+and the eight converter runs then take 44 to 55 minutes each (the 10 MS/s run the longest). The flow
+is queued behind them, started at 88 minutes on two threads with six cores idle after 95 minutes, and
+ended at 128. The planted faults take another 9 minutes after the last row.
+
+The flow now runs on eight threads. A run beside four stage runs took 20.2 minutes and 78 CPU minutes,
+with the same routed result as on two threads (no violation, setup slack +2.699 ns, hold slack
++0.111 ns, 15,418 cells). A list-scheduling estimate of the sign-off run with the CPU minutes above puts
+this cut at about 18 minutes, which leaves the run near 120 minutes. The stage, model and converter
+runs lie in series on the critical path, so the next cut must shorten them, and the back end of the
+plan (about 5,000 cells) would take the flow off the tail entirely.
+
+One cut was measured and not kept. The trapezoidal rule with a damping factor (xmu = 0.3) in place of
+gear took a stage run at tt from 8.5 to 6.0 CPU minutes at 40 MS/s and from 11.2 to 8.2 at 10 MS/s, but
+moved the gain at 40 MS/s from 1.7405 to 1.7361 and the residue deviation from 0.133% to 0.166%, with
+no reference run to show which figure is nearer the converged answer.
