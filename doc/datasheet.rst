@@ -107,6 +107,10 @@ Each setting is held for 8 + 2^n cycles, of which 2^n conversions are averaged, 
 (``rtl/``) keeps a bank of weights for each mode and starts both at the weights of an ideal gain-of-two
 pipeline.
 
+The weights hold for the temperature and supply at which they were found. Weights found at 27 C and
+1.2 V and kept at 85 C and 1.14 V give less than 44 dB at tt, 40 MS/s, so the calibration is run again
+after a change of temperature or supply.
+
 .. list-table::
    :header-rows: 1
 
@@ -124,7 +128,8 @@ pipeline.
      - the core's decisions and flash code
    * - CAL_START
      - in
-     - a one-cycle pulse starts the calibration of the present mode's bank
+     - a one-cycle pulse starts the calibration of the present mode's bank; run after power-up and after
+       a change of temperature or supply
    * - CAL_AVG_LOG2[3:0]
      - in
      - n, the conversions averaged for each setting are 2^n

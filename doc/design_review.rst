@@ -132,6 +132,11 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
      - binding row
      - SHA follower sized as the stage's, running until P1E rises.
      - Stage bench, stage 1 behind the SHA: 1.693, pending (failure note on stage 1's drive).
+   * - R30
+     - Weights found at 27 C, 1.20 V and held at 85 C, 1.14 V: 43.1 dB (tt, 40 MS/s, extracted stage).
+     - usage
+     - Datasheet: calibrate again after a change of temperature or supply.
+     - Rows calibrate at their conversion's corner.
    * - DR10
      - Raising the follower's gm by current alone costs headroom, by width alone costs gain.
      - binding rows, power
