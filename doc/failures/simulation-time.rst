@@ -191,3 +191,7 @@ One cut was measured and not kept. The trapezoidal rule with a damping factor (x
 gear took a stage run at tt from 8.5 to 6.0 CPU minutes at 40 MS/s and from 11.2 to 8.2 at 10 MS/s, but
 moved the gain at 40 MS/s from 1.7405 to 1.7361 and the residue deviation from 0.133% to 0.166%, with
 no reference run to show which figure is nearer the converged answer.
+
+The landed sign-off run of commit 37133fe, with the flow on eight threads and no other change to the
+benches, took 6145 s (102 minutes) of CI wall time, 18 minutes under the limit and well below the
+estimate above. No file times of that run were kept, so where the estimate went wrong is not known.
