@@ -133,11 +133,17 @@ save v(inp) v(inn) v(outp) v(outn) v(dp) v(dn) v(p1) v(p1e) v(p2e) v(p2) v(cycle
 + v(xdut.xhalfp.a) v(xdut.xhalfn.a) v(xdut.xhalfp.b) v(xdut.xhalfn.b)
 + v(xdut.xhalfp.x) v(xdut.xhalfn.x) v(xdut.xhalfp.y) v(xdut.xhalfn.y)
 + v(xdut.xhalfp.xfol.tail) v(xdut.xhalfn.xfol.tail) v(vdd)
++ v(vcmx) v(p2eb) v(xdut.xhalfp.g) v(xdut.xhalfn.g) v(xdut.xhalfp.xbst.t) v(xdut.xhalfn.xbst.t)
++ v(xdut.xhalfp.xbst.k) v(xdut.xhalfn.xbst.k) v(xdut.xhalfp.xbst.m) v(xdut.xhalfn.xbst.m)
++ v(xdut.xhalfp.xbst.w) v(xdut.xhalfn.xbst.w)
 tran $&step $&tstop uic
 wrdata stage.txt v(cycle) v(inp) v(inn) v(outp) v(outn) v(dp) v(dn) v(p1) v(p1e) v(p2e) v(p2)
 + v(xdut.xhalfp.a) v(xdut.xhalfn.a) v(xdut.xhalfp.b) v(xdut.xhalfn.b)
 + v(xdut.xhalfp.x) v(xdut.xhalfn.x) v(xdut.xhalfp.y) v(xdut.xhalfn.y)
 + v(xdut.xhalfp.xfol.tail) v(xdut.xhalfn.xfol.tail) v(vdd)
++ v(vcmx) v(p2eb) v(xdut.xhalfp.g) v(xdut.xhalfn.g) v(xdut.xhalfp.xbst.t) v(xdut.xhalfn.xbst.t)
++ v(xdut.xhalfp.xbst.k) v(xdut.xhalfn.xbst.k) v(xdut.xhalfp.xbst.m) v(xdut.xhalfn.xbst.m)
++ v(xdut.xhalfp.xbst.w) v(xdut.xhalfn.xbst.w)
 * saturation voltage of the follower's current source, from the replica at the last time point
 let cs_vdsat_v = @n.xrep.xcs.nsg13_lv_pmos[vdss]
 print cs_vdsat_v

@@ -16,6 +16,7 @@ from palpump.residue import (  # noqa: E402
     pump_factor,
     settling_time_constant,
 )
+from palpump.stress import junction_forward, terminal_stress  # noqa: E402
 from palpump.waveform import (  # noqa: E402
     MeasurementError,
     column,
@@ -25,10 +26,29 @@ from palpump.waveform import (  # noqa: E402
     value_at,
 )
 
-C_NOMINAL_FF = 250.0
+C_NOMINAL_FF = 275.0  # xc1 and xc2, 13.5 um square
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 EARLY = 20e-12
 SETTLE_START, SETTLE_SPACING = 3e-9, 1.5e-9
+
+# S1, S2 and the booster of their line in one half of the DUT, as (drain, gate, source) by role; PSEB is
+# P2EB on the DUT. The whole run counts, from the discharged booster at power-up.
+BOOSTED = {
+    "S1 NMOS": ("x", "g", "vcmx"), "S2 NMOS": ("y", "g", "vcmx"),
+    "S1 PMOS": ("x", "pseb", "vcmx"), "S2 PMOS": ("y", "pseb", "vcmx"),
+    "booster xkn": ("k", "pseb", "0"), "booster xkp": ("k", "pseb", "vdd"),
+    "booster xmc": ("t", "vdd", "vcmx"), "booster xmp": ("g", "vcmx", "t"),
+    "booster xmd1": ("g", "vdd", "m"), "booster xmd2": ("m", "pseb", "k"), "booster xmq": ("vdd", "k", "g"),
+    "booster xw1": ("w", "g", "t"), "booster xw2": ("w", "t", "g"),
+}
+# their junctions as (p side, n side): NMOS diffusions on the substrate, PMOS ones in the VDD well,
+# the pass device's and the well selector's diffusions in their own well, and that well on the substrate
+BOOSTED_JUNCTIONS = {
+    "X on the substrate": ("0", "x"), "Y on the substrate": ("0", "y"), "K on the substrate": ("0", "k"),
+    "T on the substrate": ("0", "t"), "M on the substrate": ("0", "m"), "line on the substrate": ("0", "g"),
+    "X in the VDD well": ("x", "vdd"), "Y in the VDD well": ("y", "vdd"), "K in the VDD well": ("k", "vdd"),
+    "line in the booster's well": ("g", "w"), "T in the booster's well": ("t", "w"), "booster's well on the substrate": ("0", "w"),
+}
 
 
 class Schedule:
@@ -174,6 +194,21 @@ def measure(table, schedule):
     }
     if tau is not None:
         figures["settle_tau_ns"] = 1e9 * tau
+
+    stress, forward = [], []
+    for side in ("p", "n"):
+        node = f"xdut.xhalf{side}."
+        nodes = {role: probe(table, node + role) for role in "xyg"}
+        nodes.update({role: probe(table, node + "xbst." + role) for role in "tkmw"})
+        nodes.update(vcmx=column(table, "vcmx"), pseb=column(table, "p2eb"), vdd=column(table, "vdd"))
+        stress.append(terminal_stress(nodes, BOOSTED))
+        forward.append(junction_forward(nodes, BOOSTED_JUNCTIONS))
+    worst, device = max(stress)
+    bias, junction = max(forward)
+    print(f"stage_post: largest terminal voltage {worst:.3f} V at {device}, largest forward bias {1e3 * bias:.0f} mV "
+          f"at {junction}", file=sys.stderr)
+    figures["boost_stress_margin_mv"] = 1e3 * (vdd - worst)
+    figures["boost_junction_margin_mv"] = -1e3 * bias
 
     # the sequences that the deck runs after the sweep
     if schedule.with_cm:

@@ -47,8 +47,8 @@ xlatchn force_minus dn dn_b pa pab vdd vss dlatch
 
 * CAPACITORS
 * Top plates on A and Y, so the bottom plate's substrate load lands on X and on the driven node B.
-xc1 a x cap_cmim w=12.86u l=12.86u                     ; 250 fF, so Cp and Cx weigh less at the slow corners
-xc2 y b cap_cmim w=12.86u l=12.86u                     ; 250 fF
+xc1 a x cap_cmim w=13.5u l=13.5u                       ; 275 fF, so Cp and Cx weigh less: common-mode shift
+xc2 y b cap_cmim w=13.5u l=13.5u                       ; 275 fF
 
 * RESET SR
 * Lifts A and B above every input, so the previous follower only has to pull down.
@@ -56,8 +56,15 @@ xsra a rsb vdd vdd sg13_lv_pmos w=4u l=0.2u              ; completes the lift wi
 xsrb b rsb vdd vdd sg13_lv_pmos w=4u l=0.2u
 
 * S1 S2 TO VCMX
-xs1 x vcmx pse pseb vdd vss stage_tg wn=0.5u wp=3u         ; charge of C1 flows here while sampling
-xs2 y vcmx pse pseb vdd vss stage_tg wn=0.5u wp=3u
+* The NMOS sits on the half's boosted line, about 0.7 V above VCMX while sampling at ss_cold. The
+* transmission gate alone had its NMOS off at VCMX = 0.8 V and 2.2 kOhm from its PMOS at ss_cold, in
+* series with the reset and with the sampling of the input onto A. The PMOS stays, because the line
+* rises about 0.5 ns into the reset pulse, and X would follow A's lift until then.
+xs1n x g vcmx vss sg13_lv_nmos w=2u l=0.13u ng=2           ; the charge of C1 flows here while sampling
+xs1p x pseb vcmx vdd sg13_lv_pmos w=3u l=0.13u ng=2        ; holds X at VCMX while the line rises
+xs2n y g vcmx vss sg13_lv_nmos w=2u l=0.13u ng=2
+xs2p y pseb vcmx vdd sg13_lv_pmos w=3u l=0.13u ng=2
+xbst g pseb vcmx vdd vss stage_boost
 
 * S3 S4 INPUT
 xs3 a ina gin gin_b vdd vss stage_tg wn=1u wp=3u       ; A is on the gain path, so kept small
@@ -84,6 +91,37 @@ xs7 out a pse pseb vdd vss stage_tg wn=0.5u wp=0.5u
 * FOLLOWER
 xfol a out vbp pab vdd vss follower
 .ends stage_half
+
+.subckt stage_boost g en_b vcmx vdd vss
+* Drives the gates of S1 and S2 from VSS to T0 + VDD * Cb / (Cb + about 40 fF) while EN_B is low,
+* where T0 is VCMX or VDD less an NMOS threshold, whichever is lower. At the sampling instant the line
+* reads 1.52 V at ss_cold and 1.64 V at tt; at ff_hot xmc leaks T into VCMX while the line is high,
+* and it reads 1.31 V.
+* BOTTOM PLATE DRIVER
+xkn k en_b vss vss sg13_lv_nmos w=2u l=0.13u
+xkp k en_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2         ; lifts Cb within about 0.3 ns at ss_cold
+xcb t k cap_cmim w=12.86u l=12.86u                        ; 250 fF against about 40 fF on T and the line
+* TOP PLATE CHARGE
+* Off once T rises above VDD less a threshold, so T keeps its charge while the line is high.
+xmc t vdd vcmx vss sg13_lv_nmos w=2u l=0.13u
+* PASS TO THE LINE
+* Its gate at VCMX keeps its source-gate voltage, T less VCMX, under VDD.
+xmp g vcmx t w sg13_lv_pmos w=6u l=0.13u ng=2
+* The bottom plate lifts the line to VDD less a threshold at once. T passes VCMX plus a threshold
+* before xmp conducts, and without xmq led the line by 1.21 V at ss_hot; with it, by about VDD.
+xmq vdd k g vss sg13_lv_nmos w=1u l=0.13u
+* WELL SELECTOR
+* The well of xmp follows T while the line is below it and the line while T falls below it at
+* turn-off. On T alone, the line's diffusion was forward-biased by 0.46 V at turn-off; the well still
+* floats about 70 mV below T while both are off, and lags T at start-up.
+xw1 w g t w sg13_lv_pmos w=1u l=0.13u
+xw2 w t g w sg13_lv_pmos w=1u l=0.13u
+* LINE DISCHARGE
+* Onto the bottom plate, which falls with it, so T and the line come down together.
+* xmd1's gate at VDD keeps every terminal pair of xmd2 under VDD while the line is high.
+xmd1 g vdd m vss sg13_lv_nmos w=2u l=0.13u
+xmd2 m en_b k vss sg13_lv_nmos w=2u l=0.13u
+.ends stage_boost
 
 .subckt stage_tg a b en enb vdd vss wn=1u wp=1u
 xn a en b vss sg13_lv_nmos w={wn} l=0.13u

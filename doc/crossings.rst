@@ -743,6 +743,99 @@ u. At fs_hot the residue deviation is 0.265 %, with 2.6 mV of memory and 5 mV of
 Both stand in the pending list. fs_cold now passes, with a lower input common mode than the held-level
 bench gave and 11 mV of margin.
 
+S1 and S2 on the boosted line, at the crossings
+-----------------------------------------------
+
+With S1 and S2 on the boosted line and C = 275 fF (design failure note on S1 and S2 on a boosted line),
+we ran the stage bench again at the eight crossings on 2026-12-22: stage 1 behind the SHA, drawn stage
+extracted, 40 MS/s, no mismatch, five to nine runs at a time at about 4.2 CPU-minutes a run. The
+memory sequence is not in this deck. The last two columns give the booster's stress and junction
+margins, whose rows fail at every locked corner too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 12 12 12 13 13 13
+
+   * - Crossing
+     - Gain
+     - Residue deviation
+     - Common-mode shift
+     - Current-source margin
+     - Stress margin
+     - Junction margin
+     - Stage rows
+   * - ff_hot_lowvdd
+     - 1.751
+     - 0.060 %
+     - 18.8 %
+     - 85 mV
+     - -44 mV
+     - -191 mV
+     - pass
+   * - ss_cold_bcs
+     - 1.706
+     - 0.239 %
+     - 18.2 %
+     - -15 mV
+     - -63 mV
+     - -288 mV
+     - fail
+   * - ff_hot_wcs
+     - 1.779
+     - 0.056 %
+     - 15.2 %
+     - 225 mV
+     - -42 mV
+     - -193 mV
+     - pass
+   * - ff_cold_wcs
+     - 1.782
+     - 0.028 %
+     - 15.7 %
+     - 214 mV
+     - -48 mV
+     - -227 mV
+     - pass
+   * - sf_cold
+     - 1.749
+     - 0.087 %
+     - 16.8 %
+     - 69 mV
+     - -49 mV
+     - -244 mV
+     - pass
+   * - sf_hot
+     - 1.749
+     - 0.260 %
+     - 16.6 %
+     - 80 mV
+     - -40 mV
+     - -192 mV
+     - fail
+   * - fs_cold
+     - 1.740
+     - 0.261 %
+     - 17.0 %
+     - 19 mV
+     - -59 mV
+     - -268 mV
+     - fail
+   * - fs_hot
+     - 1.741
+     - 0.186 %
+     - 17.0 %
+     - 12 mV
+     - -49 mV
+     - -216 mV
+     - pass
+
+The gain now holds at every crossing, ss_cold_bcs included (1.683 before), and fs_hot passes (0.265 %
+before). The residue deviation misses at three crossings: ss_cold_bcs (0.239 %), sf_hot (0.260 %,
+0.163 % before) and fs_cold (0.261 %, 0.174 % before). The last two passed before the change. All three
+stand in the pending list. They share the cause of the slow corners' residue row: S3 and S4 are still
+transmission gates, whose resistance depends on the input level (design failure note on S1 and S2 on a
+boosted line).
+
 Not run
 -------
 

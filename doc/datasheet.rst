@@ -159,15 +159,17 @@ weight step is about 0.001 LSB of the output at tt.
 Results
 -------
 
-The tables below give the main figures of the committed design. The stage rows, at every corner and
-under mismatch, come from `signoff sim` runs of 2026-12-22 on commit eff521b: the stage bench with
-stage 1 behind the SHA, a 32-level sweep and the drawn stage extracted. The SHA on its schematic, the
-noise estimate, the converter on transistors with the drawn stage extracted at tt (both modes) and at
-the slow corners, and the model at the slow corners come from `signoff sim` runs of 2026-12-21 on
-commit 862473e, which has the same circuits and the 64-level stage bench. Figures marked
+The tables below give the main figures of the committed design, in which S1 and S2 sit on a boosted
+line and C is 275 fF. The stage rows at every corner and mode, the drawn stage's memory, the noise
+estimate at ss_hot, the model at the slow corners and the converter at every corner at 40 MS/s and at
+tt at 10 MS/s come from `signoff sim` runs of 2026-12-22 on the committed circuit: the stage bench with
+stage 1 behind the SHA, a 32-level sweep and the drawn stage extracted. Figures marked "before the
+boosted line" come from the same benches on the stage with S1 and S2 as transmission gates and
+C = 250 fF: the stage under mismatch (`signoff sim` runs of 2026-12-22 on commit eff521b), and the SHA
+on its schematic and noise at tt (`signoff sim` runs of 2026-12-21 on commit 862473e). Figures marked
 "before the SHA change" come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690
 (91 minutes of CI wall time), whose SHA follower was 8 um at 30 uA and whose stage bench drove a stage
-from a held level. The back end's figures are from that run too, and do not depend on the change.
+from a held level. The back end's figures are from that run too, and do not depend on either change.
 The generated table after them gives every row of the specification at every corner and mode from
 that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
 
@@ -179,35 +181,39 @@ that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
      - Limit
      - Source
    * - Stage gain, 40 MS/s
-     - 1.741 (tt), 1.695 (ss_hot), 1.703 (ss_cold), 1.751 (ff_hot), 1.749 (ff_cold)
+     - 1.759 (tt), 1.720 (ss_hot), 1.724 (ss_cold), 1.759 (ff_hot), 1.761 (ff_cold); 1.695 at ss_hot before the boosted line
      - 1.70 to 1.95
      - stage bench, stage 1 behind the SHA, extracted
    * - Stage gain, 10 MS/s
-     - 1.796 (tt), 1.804 (ss_hot), 1.800 (ss_cold), 1.774 (ff_hot), 1.780 (ff_cold)
+     - 1.809 (tt), 1.820 (ss_hot), 1.823 (ss_cold), 1.784 (ff_hot), 1.789 (ff_cold)
      - 1.70 to 1.95
      - stage bench, stage 1 behind the SHA, extracted
    * - Residue deviation, 40 MS/s
-     - 0.133% (tt), 0.575% (ss_hot), 0.384% (ss_cold), 0.051% (ff_hot), 0.026% (ff_cold)
+     - 0.089% (tt), 0.446% (ss_hot), 0.474% (ss_cold), 0.046% (ff_hot), 0.019% (ff_cold); 0.575% (ss_hot) and 0.384% (ss_cold) before the boosted line
      - at most 0.2% FS
      - stage bench, stage 1 behind the SHA, extracted
    * - Residue deviation, 10 MS/s
-     - 0.047% (tt), 0.049% (ss_hot), 0.106% (ss_cold), 0.039% (ff_hot), 0.062% (ff_cold)
+     - 0.090% (tt), 0.082% (ss_hot), 0.071% (ss_cold), 0.024% (ff_hot), 0.050% (ff_cold)
      - at most 0.2% FS
      - stage bench, stage 1 behind the SHA, extracted
    * - Output common-mode shift
-     - 17.5% and 18.7% (tt, 40 and 10 MS/s), 15.7% and 17.3% (ss_hot), 15.7% and 17.3% (ss_cold), 19.2% and 19.2% (ff_hot), 19.4% and 20.03% (ff_cold; 20.12% at 10 MS/s with the common-mode cycles last in the run, as committed)
+     - 17.1% and 18.3% (tt, 40 and 10 MS/s), 15.2% and 17.1% (ss_hot), 15.2% and 17.1% (ss_cold), 18.3% and 18.3% (ff_hot), 18.6% and 18.9% (ff_cold); 20.12% at ff_cold, 10 MS/s, before the boosted line
      - at most 20%
      - stage bench, stage 1 behind the SHA, extracted
-   * - Stage under mismatch, tt, 8 samples a mode
+   * - Stage under mismatch, tt, 8 samples a mode, before the boosted line
      - gain 1.739 to 1.742 and 1.795 to 1.796; residue deviation 0.117% to 0.140% and 0.033% to 0.074%, with 0.213% in sample 4 at 40 MS/s; common-mode shift 17.3% to 17.7% and 18.5% to 19.0% (40 and 10 MS/s)
      - as above
      - stage bench, stage 1 behind the SHA, extracted
    * - Stage memory, 40 MS/s
-     - 1.22 mV (tt), 5.33 mV (ss_hot), 3.06 mV (ss_cold), 0.46 mV (ff_hot), 0.19 mV (ff_cold)
+     - 0.93 mV (tt), 4.78 mV (ss_hot), 2.82 mV (ss_cold), 0.43 mV (ff_hot), 0.17 mV (ff_cold); 5.33 mV (ss_hot) and 3.06 mV (ss_cold) before the boosted line
      - 0.6 mV (plan)
-     - the drawn stage's deck of the stage bench (16 levels, then the memory sequence), stage 1 behind the SHA, extracted, `signoff sim` runs of 2026-12-22
+     - the drawn stage's deck of the stage bench (16 levels, then the memory sequence), stage 1 behind the SHA, extracted
+   * - Boosted line of S1 and S2
+     - 1.52 V (ss_cold), 1.57 V (ss_hot), 1.64 V (tt) and 1.31 V (ff_hot) at the sampling instant, 40 MS/s; at ff_hot the charging NMOS leaks T into VCMX while the line is high. The booster's discharge NMOS holds 46 to 65 mV above VDD and a junction is forward-biased by 181 to 289 mV at some instant, worst at start-up (68 to 76 mV later), at every corner and mode
+     - none above VDD, none forward-biased (project rows)
+     - stage bench, stage 1 behind the SHA, extracted
    * - Input-referred noise at 85 C
-     - 0.151 and 0.156 LSB rms at tt (10 and 40 MS/s); 0.151 to 0.164 over the corners and modes before the SHA change
+     - 0.154 LSB rms at ss_hot, 40 MS/s; 0.151 and 0.156 at tt (10 and 40 MS/s) before the boosted line; 0.151 to 0.164 over the corners and modes before the SHA change
      - at most 0.3 LSB rms
      - noise bench, estimate from .noise and kT/C
    * - SHA tracking error, full-scale tone near Nyquist
@@ -223,11 +229,11 @@ that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
      - none above VDD, none forward-biased
      - SHA bench, schematic
    * - Calibrated SNDR, model, 40 MS/s, 4096 points
-     - 46.4 dB at ss_cold (SFDR 60.2 dB), 43.7 dB at ss_hot (SFDR 55.4 dB); before the SHA change 47.0 dB at tt (26.4 dB uncalibrated, SFDR 66.8 dB), 46.9 and 47.5 dB at the fast corners and 47.3 to 47.7 dB at 10 MS/s
+     - 47.2 dB at ss_cold (SFDR 63.1 dB, 27.4 dB uncalibrated), 45.2 dB at ss_hot (SFDR 59.6 dB, 26.0 dB uncalibrated); 46.4 and 43.7 dB before the boosted line; before the SHA change 47.0 dB at tt (26.4 dB uncalibrated, SFDR 66.8 dB), 46.9 and 47.5 dB at the fast corners and 47.3 to 47.7 dB at 10 MS/s
      - at least 44 dB at the slow corners; SFDR 60 dB (stretch)
      - model bench
    * - Model against transistors, stage gain
-     - 2.25% (ss_cold), 3.10% (ss_hot) at 40 MS/s; before the SHA change 0.65% (tt), 0.32% and 0.36% (fast corners) at 40 MS/s and 0.45% to 0.76% at 10 MS/s
+     - 2.52% (ss_cold), 2.67% (ss_hot) at 40 MS/s; 2.25% and 3.10% before the boosted line; before the SHA change 0.65% (tt), 0.32% and 0.36% (fast corners) at 40 MS/s and 0.45% to 0.76% at 10 MS/s
      - at most 1%
      - model bench
    * - Back end
@@ -247,23 +253,23 @@ that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
      - Limit
      - Source
    * - Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs, 64 points
-     - 47.8 dB at tt (28.3 dB uncalibrated), 44.7 dB at ss_cold (26.7); 43.9 dB at ss_hot (25.1) misses; before the SHA change 47.9 dB at ff_hot (27.1) and 47.7 dB at ff_cold (28.9)
+     - 47.4 dB at tt (28.4 dB uncalibrated), 44.3 dB at ss_hot (25.7), 46.6 dB at ff_hot (27.5), 47.9 dB at ff_cold (28.6); 43.75 dB at ss_cold (27.0) misses; before the boosted line 47.8 dB at tt, 44.7 dB at ss_cold and 43.9 dB at ss_hot
      - at least 44 dB
      - converter bench, whole core, drawn stage extracted, in-run calibration with one conversion a setting
    * - Calibrated SNDR, tt, 40 MS/s, mismatch
-     - 45.7 dB and 46.8 dB (two samples, before the SHA change)
+     - 45.7 dB and 46.8 dB (two samples, before the SHA change; not rerun since)
      - at least 44 dB
      - converter bench
    * - Calibrated SNDR, tt, 10 MS/s
-     - 49.7 dB (31.7 dB uncalibrated), with the clock generator's wider phase gap at 10 MS/s; 16.2 dB before that gap (design failure note on the 10 MS/s converter). At the other corners, before the SHA change and outside the sign-off run (`signoff sim` runs of 2026-12-21): 48.5 dB at ss_hot (31.8), 48.3 dB at ss_cold (31.9), 47.2 dB at ff_hot (31.2), 48.2 dB at ff_cold (31.9), with 0.46 to 0.64 mW
+     - 49.7 dB (32.2 dB uncalibrated); 49.7 dB (31.7 dB uncalibrated) before the boosted line, with the clock generator's wider phase gap at 10 MS/s; 16.2 dB before that gap (design failure note on the 10 MS/s converter). At the other corners, before the SHA change and outside the sign-off run (`signoff sim` runs of 2026-12-21): 48.5 dB at ss_hot (31.8), 48.3 dB at ss_cold (31.9), 47.2 dB at ff_hot (31.2), 48.2 dB at ff_cold (31.9), with 0.46 to 0.64 mW
      - at least 44 dB
      - converter bench
    * - Power, tt
-     - 1.94 mW at 40 MS/s (VDD times its mean current, plus IREF times VDD) and 0.546 mW at 10 MS/s; 1.66 and 1.71 mW at the slow corners at 40 MS/s; before the SHA change 1.63 to 2.22 mW over the corners at 40 MS/s
+     - 2.12 mW at 40 MS/s (VDD times its mean current, plus IREF times VDD) and 0.597 mW at 10 MS/s; 1.86 and 1.82 mW at ss_hot and ss_cold, 2.57 and 2.45 mW at ff_hot and ff_cold at 40 MS/s; 1.94 mW and 0.546 mW at tt before the boosted line
      - at most 2.4 mW and 0.8 mW
      - converter bench
    * - Digital full scale (a -1 dBFS tone)
-     - -0.10 dBFS at tt (codes 12 to 242), +0.10 dBFS at ss_cold, +0.16 dBFS at ss_hot; before the SHA change -0.33 and -0.37 dBFS at the fast corners
+     - -0.07 dBFS at tt (codes 13 to 242), +0.14 dBFS at ss_cold, +0.18 dBFS at ss_hot, -0.14 dBFS at both fast corners
      - within 0.5 dB at tt
      - converter bench
 
@@ -272,28 +278,33 @@ that sign-off run. Calibrated figures carry the uncalibrated figure beside them.
 The stage rows judge stage 1 in its place, driven by the SHA and loaded by stage 2, with the core's
 load on every phase line. Its input common mode is the SHA's output level, 0.80 V at tt and 0.82 to
 0.86 V at the slow corners in the 40 MS/s mode and 0.62 to 0.77 V at 10 MS/s, where the later stages
-sit at about 0.85 to 0.92 V behind a stage follower. Node A averages 0.31 to 0.33 V in amplify. The
-follower's current source keeps 89 mV (tt) to 189 mV (ff_hot) of saturation margin at the top of the
-swing, and -8 to +2 mV at the slow corners, in the 40 MS/s mode. The stage gain at ss_hot, 40 MS/s,
-misses its row by 0.005 (design failure note on stage 1's drive). One of the eight mismatch samples at
-tt, 40 MS/s, has a level within about 1 mV of a comparator threshold. Its decision comes 4.7 ns after
-sampling, which leaves that residue 1.3 mV short (0.213%). The extracted Cp and Cx read 33 to 36 fF and 18 fF by
-charge conservation.
+sit at about 0.85 to 0.92 V behind a stage follower. Node A averages 0.30 to 0.32 V in amplify. The
+follower's current source keeps 97 mV (tt) to 194 mV (ff_hot) of saturation margin at the top of the
+swing, and -2 to +8 mV at the slow corners, in the 40 MS/s mode. S1 and S2 are NMOS on a line that a
+booster in each half lifts to about a supply above VCMX while the stage samples, beside PMOS on PSEB
+that hold X and Y while the line rises. That took the gain at the slow corners from 1.695 and 1.703 to
+1.720 and 1.724, and the memory at ss_hot from 5.3 to 4.8 mV (design failure note on S1 and S2 on a boosted line). The
+residue deviation at the slow corners still misses its row. S3 and S4 are still transmission gates,
+whose resistance depends on the input level. One of the eight mismatch samples at tt, 40 MS/s, before
+the boosted line, has a level within about 1 mV of a comparator threshold. Its decision comes 4.7 ns
+after sampling, which leaves that residue 1.3 mV short (0.213%). The extracted Cp and Cx read 33 to
+35 fF and 17 to 19 fF by charge conservation.
 
-Rows still open, with their best figures, are listed in ``signoff/pending``: the stage gain at ss_hot
-(40 MS/s), the stage's residue deviation at the slow corners and in that mismatch sample, its
-common-mode shift at ff_cold (10 MS/s), the converter's SNDR at ss_hot, the SHA
-switch's voltage and junction rules, the model's SNDR and agreement at the slow corners, and the drawn
-stage at two crossed corners (ss_cold_bcs, fs_hot; note on crossed corners).
+Rows still open, with their best figures, are listed in ``signoff/pending``: the stage's residue
+deviation at the slow corners (and in that mismatch sample, not rerun), the converter's SNDR at ss_cold, the SHA switch's and the
+stage booster's voltage and junction rules, the model's agreement at the slow corners, and the drawn
+stage at one crossed corner (ss_cold_bcs; note on crossed corners).
 
 Power by block
 --------------
 
-At tt and 40 MS/s the core draws 1.94 mW with the drawn stage extracted (converter bench, `signoff
-sim` run of 2026-12-21 on commit 862473e), against 1.23 mW with the schematic stage and the earlier SHA
-on 2026-12-20. The difference is the drawn wiring
-that the phase and switch-control lines charge in every stage (about 100 fF a line, about 9 pF switched
-at 40 MHz in all). The parts measured on their own:
+At tt and 40 MS/s the core draws 2.12 mW with the drawn stage extracted (converter bench, `signoff
+sim` run of 2026-12-22). It drew 1.94 mW before the boosted line (2026-12-21, commit 862473e). The two
+boosters of each stage lift a 250 fF capacitor by VDD every cycle, and the line and T leak into VCMX
+through the charging NMOS at the fast corners. It drew 1.23 mW with the schematic stage and the earlier
+SHA on 2026-12-20. Most of that difference is the drawn wiring that the phase and switch-control lines
+charge in every stage (about 100 fF a line, about 9 pF switched at 40 MHz in all). The parts measured
+on their own, before the boosted line:
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +322,7 @@ at 40 MHz in all). The parts measured on their own:
      - 50 uW
      - bias characterisation deck, schematic
    * - nine stages, their comparators, wiring and the flash
-     - about 1.41 mW
+     - about 1.41 mW (about 1.6 mW with the boosters)
      - the remainder, drawn stage extracted
 
 Layout
@@ -320,12 +331,14 @@ Layout
 .. image:: stage_layout.png
 
 The stage as drawn by ``layout/stage.py`` (the script writes this picture beside the GDS). The four
-250 fF capacitors sit in the middle of a 4 x 4 array of cap_cmim units with twelve dummies. Each half's
+275 fF capacitors sit in the middle of a 4 x 4 array of cap_cmim units with twelve dummies. Each half's
 switches on A, X, Y and B stand beside the array, with A, X, Y and B routed locally, and the
-comparators and stage logic run in the row above, with the shared channel between their rows. The
-stage inputs keep empty tracks on both sides. The cell is 189.3 um by 113.8 um (21,545 um2). It passes
-the kit's KLayout DRC deck and LVS against the stage's circuit with its followers (`signoff run
-signoff/stage.toml --only drc,lvs,pex` of 2026-12-20). The extraction puts about 10 fF on A, 8 fF on X
+comparators and stage logic run in the row above, with the shared channel between their rows. Each
+half's booster stands at the outer end of its lower switch block, its 250 fF capacitor below the
+columns. The stage inputs keep empty tracks on both sides. The cell is 195.4 um by 118.4 um
+(23,138 um2). It passes the kit's KLayout DRC deck and LVS against the stage's circuit with its
+followers (`signoff run signoff/stage.toml --only drc,lvs` of 2026-12-22); the extraction figures
+that follow are from the run of 2026-12-20, before the booster. The extraction puts about 10 fF on A, 8 fF on X
 and Y and 10 fF on B of each half, 60 fF on each stage input and about 100 fF on each early phase line.
 Magic's netlist lists every finger as a device; ``layout/merge_fingers.py`` merges them back into one
 instance each, with every capacitor kept, for the simulations.
@@ -336,13 +349,13 @@ Plots
 .. image:: stage_residue.png
 
 Stage 1's residue and its deviation from the least-squares fit at tt and 40 MS/s (stage bench, stage 1
-behind the SHA, drawn stage extracted, `signoff sim` run of 2026-12-21 on commit 862473e). The lines at
-+-1.2 mV mark the 0.2% limit.
+behind the SHA, drawn stage extracted, S1 and S2 on the boosted line, `signoff sim` run of 2026-12-22).
+The lines at +-1.2 mV mark the 0.2% limit.
 
 .. image:: converter_spectrum.png
 
 Calibrated spectrum of the 64-point record at tt and 40 MS/s (converter bench, whole core with the drawn
-stage extracted, `signoff sim` run of 2026-12-21 on commit 862473e).
+stage extracted, S1 and S2 on the boosted line, `signoff sim` run of 2026-12-22).
 
 .. image:: sndr_corners.png
 

@@ -137,6 +137,11 @@ are `signoff sim` runs of the stage bench over every corner and mode on the comm
      - usage
      - Datasheet: calibrate again after a change of temperature or supply.
      - Rows calibrate at their conversion's corner.
+   * - R31
+     - S1 and S2 on a boosted line that rises about 0.9 ns into the reset: X follows A's lift to 1.02 V, 0.94% residue deviation at ss_cold.
+     - binding rows
+     - S1's and S2's PMOS kept on PSEB beside the boosted NMOS; two-finger switches with X and Y on the shared strip; C = 275 fF for the common-mode row.
+     - Stage bench rows at every corner, and the new rows stage_switch_stress and stage_junction_bias from a discharged booster; design failure note on S1 and S2 on a boosted line. The stress rows are open. The two boosters add 18 MOS and two capacitors to a stage, against the plan's budget of 12 devices; no cut that pays for them is named yet (CPU minutes in the design failure note on simulation time).
    * - DR10
      - Raising the follower's gm by current alone costs headroom, by width alone costs gain.
      - binding rows, power

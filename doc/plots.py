@@ -22,11 +22,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from palpump.residue import fit_residue  # noqa: E402
 from palpump.waveform import column, crossings, load_table, value_at  # noqa: E402
-from stage_post import SWEEP  # noqa: E402
+from stage_post import deck_schedule  # noqa: E402
 
 
 def residue_plot(folder, label, out):
     table = load_table(os.path.join(folder, "stage.txt"))
+    with open(os.path.join(folder, "run.sp")) as handle:
+        sweep = deck_schedule(handle.read()).sweep
     time = column(table, "time")
     half = float(np.median(column(table, "vdd"))) / 2
     samples = crossings(time, column(table, "p2e"), half, -1)
@@ -35,7 +37,7 @@ def residue_plot(folder, label, out):
     for edge in samples:
         later = ends[ends > edge]
         cycle = int(round(float(value_at(time, column(table, "cycle"), edge))))
-        if cycle in SWEEP and len(later):
+        if cycle in sweep and len(later):
             vin = value_at(time, column(table, "inp") - column(table, "inn"), edge - 20e-12)
             res = value_at(time, column(table, "outp") - column(table, "outn"), later[0] - 20e-12)
             dec = int(value_at(time, column(table, "dp"), later[0] - 20e-12) > half) - int(

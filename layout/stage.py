@@ -15,7 +15,10 @@ SERIES_SWITCH = (28.8, 0.13, 8)  # follower xs6
 FOLLOWER = (14.4, 0.25, 4)  # follower xsf
 RESET_SWITCH = (4.0, 0.2, 1)  # xsra, xsrb
 DAC_SWITCH = (2.0, 0.13, 1)  # xs5a, xs5u, xs5m, xs5d
-S1_S2 = (0.5, 3.0)
+S1_S2 = (2.0, 3.0)  # NMOS on the boosted line, PMOS on PSEB
+BOOST_DRIVER = dict(xkn=(2.0, L_MIN, 1), xkp=(6.0, L_MIN, 2), xmd1=(2.0, L_MIN, 1), xmd2=(2.0, L_MIN, 1), xmc=(2.0, L_MIN, 1),
+                    xmq=(1.0, L_MIN, 1))
+BOOST_WELL = dict(xmp=(6.0, L_MIN, 2), xw1=(1.0, L_MIN, 1), xw2=(1.0, L_MIN, 1))  # in a well of their own
 S3 = (1.0, 3.0)
 S4 = (2.0, 4.0)
 SCAL_A = (0.5, 1.0)
@@ -29,7 +32,8 @@ NOR3 = (2.0, 4.0)
 NAND3 = (2.0, 4.0)
 COMPARATOR_HIGH = (1.1, 3.9)  # input pair (wp, wn) of xcomphi, +75 mV
 COMPARATOR_LOW = (3.9, 1.1)  # xcomplo, -75 mV
-CAP_SIDE = 12.86  # xc1, xc2 of each half
+CAP_SIDE = 13.5  # xc1, xc2 of each half
+BOOST_CAP_SIDE = 12.86  # xbst.xcb of each half
 
 # LAYERS
 POLY, CONT, M1, V1, M2, V2, M3 = (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
@@ -49,9 +53,9 @@ CAP_GAP = 2.6  # between a core column and its dummies, which the lanes cross
 # plates sit past Magic's 8 um side halo, and the dummies above C1 and below C2 back off to spare A.
 AXIS_GAP = 6.8  # between the halves
 OUTER_GAP = 4.5  # above C1 and below C2
-LANE_GAP = 6.7  # between C1 and C2, wide enough to keep the three lanes there apart
+LANE_GAP = 8.7  # between C1 and C2: the three lanes there, and the middle channel beside it, which carries the booster
 LANE_DEPTH = dict(a=0.91, x=0.9, y=0.91, b=3.35)  # from the plate's edge
-ISLAND = dict(a=1.6, x=1.6, y=1.6, b=3.0)  # tongue or tab, in from the plate's outer edge
+ISLAND = dict(a=1.9, x=1.6, y=1.9, b=3.2)  # tongue or tab, in from the plate's outer edge; a tongue lies wholly on the top plate's TopMetal1
 ARRAY_DROP = 2.0  # from the VSS rail to the array
 BLOCK_START = dict(upper=3.0, lower=1.0)  # from the array to the first switch column
 LEAD_TAP = 1.3  # the upper block's well tap, in front of its first column
@@ -88,6 +92,12 @@ def pmos(name, d, g, s, size, body="vdd", flip=False):
     return Mos(name, "pmos", d, g, s, body, size, flip)
 
 
+def s1_s2(name, plate):
+    """S1 or S2: an NMOS on the boosted line beside a PMOS on PSEB, each of two fingers with the plate's
+    node on their shared middle strip, which halves the junction on X and Y."""
+    return [nmos(name + "n", plate, "bg", "vcmx", (S1_S2[0], L_MIN, 2)), pmos(name + "p", plate, "pseb", "vcmx", (S1_S2[1], L_MIN, 2))]
+
+
 def tg(name, a, b, en, enb, size):
     return [nmos(name + ".xn", a, en, b, (size[0], L_MIN, 1)), pmos(name + ".xp", a, enb, b, (size[1], L_MIN, 1))]
 
@@ -114,8 +124,10 @@ HALVES = {
     "xhalfn": dict(ina="inn", inb="inp", out="outn", sel_up="force_plus", sel_mid="force_zero", sel_dn="force_minus"),
 }
 SHARED = dict(gin="sample_in", gin_b="sample_in_b", gcal="sample_cal", gcal_b="sample_cal_b")
-INTERNAL = {"a", "b", "x", "y", "dac", "tail"}
-LOCAL = INTERNAL | {"out"}  # no column to the main channel
+BOOST = {"bg", "bk", "bt", "bm", "bw"}  # the booster's line, bottom and top plate, discharge midpoint and well
+INTERNAL = {"a", "b", "x", "y", "dac", "tail"} | BOOST
+# no column to the main channel; the line and the plates keep theirs, which join the two rows and reach Cb
+LOCAL = INTERNAL - {"bg", "bk", "bt"} | {"out"}
 
 
 def net_of(half, role):
@@ -144,12 +156,17 @@ def switches():
          pmos("xfol.xcs", "tail", "vbp", "vdd", CURRENT_SOURCE)],
     ]
     lower = [
-        tg("xs1", "x", "vcmx", "pse", "pseb", S1_S2) + tg("xs0", "x", "y", "pa", "pab", S0)
-        + tg("xs2", "y", "vcmx", "pse", "pseb", S1_S2),
+        s1_s2("xs1", "x") + tg("xs0", "x", "y", "pa", "pab", S0) + s1_s2("xs2", "y"),
         tg("xs4", "b", "inb", "gin", "gin_b", S4) + tg("xscalb", "b", "vcmx", "gcal", "gcal_b", SCAL_B)
         + [pmos("xsrb", "b", "rsb", "vdd", RESET_SWITCH), Tap("xntapb", "ntap", "vdd"), nmos("xs5a", "b", "pa", "dac", DAC_SWITCH),
            nmos("xs5u", "dac", "sel_up", "vrp", DAC_SWITCH), nmos("xs5m", "dac", "sel_mid", "vcmd", DAC_SWITCH),
            nmos("xs5d", "dac", "sel_dn", "vrn", DAC_SWITCH), Tap("xptapb", "ptap", "vss")],
+        # the booster of S1 and S2, its capacitor drawn beside the block (boost_capacitor)
+        [nmos("xbst.xkn", "bk", "pseb", "vss", BOOST_DRIVER["xkn"]), pmos("xbst.xkp", "bk", "pseb", "vdd", BOOST_DRIVER["xkp"]),
+         nmos("xbst.xmd2", "bm", "pseb", "bk", BOOST_DRIVER["xmd2"]), nmos("xbst.xmd1", "bg", "vdd", "bm", BOOST_DRIVER["xmd1"]),
+         nmos("xbst.xmc", "bt", "vdd", "vcmx", BOOST_DRIVER["xmc"]), nmos("xbst.xmq", "vdd", "bk", "bg", BOOST_DRIVER["xmq"])],
+        [pmos("xbst.xmp", "bg", "vcmx", "bt", BOOST_WELL["xmp"], body="bw"), pmos("xbst.xw1", "bw", "bg", "bt", BOOST_WELL["xw1"], body="bw"),
+         pmos("xbst.xw2", "bw", "bt", "bg", BOOST_WELL["xw2"], body="bw"), Tap("xbst.xtap", "ntap", "bw")],
     ]
     return upper, lower
 
@@ -248,7 +265,7 @@ def cap_array(drawing, axis, top):
             offset, depth = ISLAND[role], LANE_DEPTH[role]
             lane_y = into_gap(depth)
             if top_plate:
-                drawing.box(TM1, across(offset - 0.82), into_gap(-0.9), across(offset + 0.82), into_gap(depth + 0.63))
+                drawing.box(TM1, across(offset - 0.82), into_gap(-1.3), across(offset + 0.82), into_gap(depth + 0.63))  # onto the top plate's TopMetal1, 0.45 um in from its edge
                 drawing.box(M5, across(offset - 0.45), into_gap(depth - 0.31), across(offset + 0.45), into_gap(depth + 0.31))
                 drawing.square(TV1, across(offset), lane_y, 0.21)
             else:
@@ -602,6 +619,8 @@ def draw_switches(drawing, plan, half, base, sign):
         drawing.box(M4, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
         tops.append((net(role), x, max(levels)))
 
+    boost_capacitor(drawing, plan, x_of)
+
     # WELLS
     # A block's wells on VDD join into one, cut back from the follower's own well.
     layer = drawing.layout.layer(*NWELL)
@@ -619,6 +638,40 @@ def draw_switches(drawing, plan, half, base, sign):
         drawing.top.shapes(layer).insert(db.Region(common.bbox()) - separate.sized(int(WELL_GAP * 1000)))
         drawing.top.shapes(layer).insert(separate)
     return tops
+
+
+def boost_capacitor(drawing, plan, x_of):
+    """Draws the booster's Cb below the lower block's bottom channel, under the columns.
+
+    The columns of the bottom plate (bk) and the top plate (bt) reach down to it: bk onto a Metal5
+    tab of the bottom plate, bt along a Metal4 jog onto a Metal5 island and a TopMetal1 tongue over
+    the top plate, as the core plates reach their lanes.
+    """
+    column_u, outer_y = plan["column_u"], plan["outer_y"]
+    lowest = min(y for (_, channel), (y, _) in outer_y.items() if channel == "bottom")
+    top = lowest - 3.0  # the plate's upper edge
+    u_k, u_t = column_u["bk"], column_u["bt"]
+    u_j = max(u_k, u_t) + 2.4  # where bt comes down, clear of bk's tab
+    plate = BOOST_CAP_SIDE + 1.2
+    u_low = min(u_k, u_t) - ISLAND["b"]
+    left, right = sorted((x_of(u_low), x_of(u_low + plate)))
+    drawing.pcell("cmim", {"w": f"{BOOST_CAP_SIDE:g}u", "l": f"{BOOST_CAP_SIDE:g}u"}, db.DTrans(db.DVector(left + 0.6, top - plate + 0.6)))
+    level = lambda role: min(y for (other, _), (y, _) in outer_y.items() if other == role)
+    # bottom plate
+    x, depth = x_of(u_k), LANE_DEPTH["x"]
+    drawing.box(M5, x - 0.5, top - 0.5, x + 0.5, top + depth + 0.3)
+    drawing.square(V4, x, top + depth, 0.095)
+    drawing.box(M4, x - 0.1, top + depth - 0.145, x + 0.1, level("bk") + 0.145)
+    # top plate
+    x, xj, depth, jog = x_of(u_t), x_of(u_j), LANE_DEPTH["a"], top + 2.0
+    drawing.box(M4, x - 0.1, jog - 0.1, x + 0.1, level("bt") + 0.145)
+    drawing.box(M4, min(x, xj) - 0.1, jog - 0.1, max(x, xj) + 0.1, jog + 0.1)
+    drawing.box(M4, xj - 0.1, top + depth - 0.145, xj + 0.1, jog + 0.1)
+    drawing.square(M4, xj, top + depth, 0.145)
+    drawing.square(V4, xj, top + depth, 0.095)
+    drawing.box(M5, xj - 0.45, top + depth - 0.31, xj + 0.45, top + depth + 0.31)
+    drawing.square(TV1, xj, top + depth, 0.21)
+    drawing.box(TM1, xj - 0.82, top - 0.9, xj + 0.82, top + depth + 0.63)
 
 
 # MAIN ROW

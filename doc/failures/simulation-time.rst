@@ -195,3 +195,36 @@ no reference run to show which figure is nearer the converged answer.
 The landed sign-off run of commit 37133fe, with the flow on eight threads and no other change to the
 benches, took 6145 s (102 minutes) of CI wall time, 18 minutes under the limit and well below the
 estimate above. No file times of that run were kept, so where the estimate went wrong is not known.
+
+Eighth round (2026-12-22). The sign-off run of commit f33e599 on a clean clone took 3315 s (55 minutes)
+of CI wall time. The landing of the same commit took 3397 s. The bench decks were the same as for
+37133fe.
+
+S1 and S2 now sit on a boosted line. Each half gains a booster of nine devices and a capacitor. S1
+and S2 keep two devices each, now of two fingers. The stage bench also writes twelve more vectors for
+the stress figures. CPU
+minutes of the `signoff sim` runs of 2026-12-22 on the committed circuit, four to nine runs at a time
+on eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes a run
+   * - stage, 32 levels (48 cycles)
+     - 4.1 to 4.2 at 40 MS/s, 5.5 to 6.0 at 10 MS/s
+   * - stage, the drawn stage's 16-level deck (35 cycles)
+     - 3.2 to 3.4
+   * - stage at a crossed corner
+     - 4.2
+   * - model
+     - 2.7 to 3.0
+   * - noise
+     - 0.1
+   * - converter
+     - 23.7 to 26.5 at 40 MS/s, 33.1 at 10 MS/s (tt)
+
+The stage figures are half those of the sixth and seventh rounds for the same decks, 9.5 to 10.2 and
+11.9 to 13.9 CPU minutes, measured with eight to twelve runs on eight cores. The converter at tt, 40 MS/s,
+took 42 CPU minutes then. No run was made to tell how much of
+the difference is the load of those rounds and how much is the machine.

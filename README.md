@@ -15,29 +15,30 @@ Every analog block is a transistor-level SPICE subcircuit on sg13_lv MOS, cap_cm
 
 ## Results
 
-Figures come from two sets of runs, each with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads). The stage rows, at every corner and under mismatch, come from `signoff sim` runs of 2026-12-22 on commit eff521b, in which the stage bench drives stage 1 from the SHA as in the core and sweeps 32 levels. The SHA, noise at tt, the converter at tt (both modes) and at the slow corners (40 MS/s) and the model at the slow corners come from `signoff sim` runs of 2026-12-21 on commit 862473e, which has the same circuits. The converter at the fast corners and under mismatch, the model at tt and the fast corners and the back end come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690 (91 minutes of CI wall time), before the SHA's follower was changed and while the stage bench drove a stage from a held level. The datasheet in `doc/` gives each row with its run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is; the sign-off run of a8b4690 ended `SIGNOFF OPEN` for the core (every failure on the pending list) and `SIGNOFF PASS` for the drawn stage.
+Figures come from three sets of runs, each with the drawn stage extracted (the other blocks on their schematics, transistors with estimated wire loads). The stage rows at every corner and mode, noise at ss_hot, the model at the slow corners and the converter at every corner at 40 MS/s and at tt at 10 MS/s come from `signoff sim` runs of 2026-12-22 on the committed circuit, in which S1 and S2 sit on a boosted line and C is 275 fF; the stage bench drives stage 1 from the SHA as in the core and sweeps 32 levels. The stage under mismatch (`signoff sim` runs of 2026-12-22 on commit eff521b), and the SHA and noise at tt (`signoff sim` runs of 2026-12-21 on commit 862473e), come from the stage before the boosted line, with S1 and S2 as transmission gates and C = 250 fF. The converter under mismatch, the model at tt and the fast corners and the back end come from the sign-off run of 2026-12-21 on a clean clone of commit a8b4690 (91 minutes of CI wall time), before the SHA's follower was changed and while the stage bench drove a stage from a held level. The datasheet in `doc/` gives each row with its run. Nothing here is signed off: only a `signoff run` whose last line is `SIGNOFF PASS` is; the sign-off run of a8b4690 ended `SIGNOFF OPEN` for the core (every failure on the pending list) and `SIGNOFF PASS` for the drawn stage.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.8 dB at tt (28.3 dB uncalibrated); 44.7 dB at ss_cold (26.7 dB uncalibrated); 43.9 dB at ss_hot misses; 47.9 and 47.7 dB at the fast corners and 45.7 and 46.8 dB under mismatch before the SHA change | at least 44 dB | converter bench, extracted stage |
-| Calibrated SNDR, tt, 10 MS/s | 49.7 dB (31.7 dB uncalibrated) | at least 44 dB | converter bench, extracted stage |
-| Power, tt | 1.94 mW at 40 MS/s; 0.546 mW at 10 MS/s | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
-| Digital full scale, 40 MS/s | -0.10 dBFS at tt (codes 12 to 242), +0.16 dBFS at ss_hot | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
-| Stage gain, 40 MS/s | 1.741 at tt, 1.703 (ss_cold) to 1.751 (ff_hot), 1.739 to 1.742 under mismatch at tt; 1.695 at ss_hot misses | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
-| Stage gain, 10 MS/s | 1.774 (ff_hot) to 1.804 (ss_hot) | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
-| Residue deviation, 40 MS/s | 0.133% (tt), 0.026% (ff_cold) and 0.051% (ff_hot); 0.384% at ss_cold, 0.575% at ss_hot and 0.213% in one of eight mismatch samples at tt miss | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
-| Residue deviation, 10 MS/s | 0.039% (ff_hot) to 0.106% (ss_cold) | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
-| Output common-mode shift | 15.7% (slow corners, 40 MS/s) to 19.4% (ff_cold, 40 MS/s); 20.03% at ff_cold, 10 MS/s, misses (20.12% with the common-mode cycles last in the run) | at most 20% | stage bench, stage 1 behind the SHA, extracted |
-| Input-referred noise at 85 C | 0.151 (10 MS/s) and 0.156 LSB rms (40 MS/s) at tt; up to 0.164 at the fast corners before the SHA change | at most 0.3 LSB rms | noise bench, estimate |
+| Calibrated SNDR, 40 MS/s, -1 dBFS at 31/64 fs | 47.4 dB at tt (28.4 dB uncalibrated), 44.3 dB at ss_hot, 46.6 and 47.9 dB at the fast corners; 43.75 dB at ss_cold misses (44.7 dB before the boosted line); 45.7 and 46.8 dB under mismatch before the SHA change | at least 44 dB | converter bench, extracted stage |
+| Calibrated SNDR, tt, 10 MS/s | 49.7 dB (32.2 dB uncalibrated) | at least 44 dB | converter bench, extracted stage |
+| Power, tt | 2.12 mW at 40 MS/s; 0.597 mW at 10 MS/s | at most 2.4 mW and 0.8 mW | converter bench, extracted stage |
+| Digital full scale, 40 MS/s | -0.07 dBFS at tt (codes 13 to 242), +0.18 dBFS at ss_hot | 0 to 255 for 0.6 V peak-to-peak, within 0.5 dB at tt | converter bench, extracted stage |
+| Stage gain, 40 MS/s | 1.759 at tt, 1.720 (ss_hot) to 1.761 (ff_cold); 1.739 to 1.742 under mismatch at tt before the boosted line | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
+| Stage gain, 10 MS/s | 1.784 (ff_hot) to 1.823 (ss_cold) | 1.70 to 1.95 | stage bench, stage 1 behind the SHA, extracted |
+| Residue deviation, 40 MS/s | 0.089% (tt), 0.019% (ff_cold) and 0.046% (ff_hot); 0.474% at ss_cold and 0.446% at ss_hot miss, and 0.213% in one of eight mismatch samples at tt before the boosted line | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
+| Residue deviation, 10 MS/s | 0.024% (ff_hot) to 0.090% (tt) | at most 0.2% FS | stage bench, stage 1 behind the SHA, extracted |
+| Output common-mode shift | 15.2% (slow corners, 40 MS/s) to 18.9% (ff_cold, 10 MS/s) | at most 20% | stage bench, stage 1 behind the SHA, extracted |
+| Boosted line of S1 and S2 | 46 to 65 mV above VDD across the booster's discharge NMOS and junctions forward-biased by 181 to 289 mV at some instant, worst at start-up; not met | at most VDD, none forward-biased | stage bench, extracted |
+| Input-referred noise at 85 C | 0.154 LSB rms at ss_hot, 40 MS/s; 0.151 (10 MS/s) and 0.156 LSB rms (40 MS/s) at tt before the boosted line; up to 0.164 at the fast corners before the SHA change | at most 0.3 LSB rms | noise bench, estimate |
 | SHA tracking, full-scale tone near Nyquist | 0.09 mV at tt, at most 0.40 mV (ss_hot, 40 MS/s) | at most 0.6 mV | SHA bench, schematic |
 | SHA hold drift, ff_hot | 0.032 mV (40 MS/s), 0.168 mV (10 MS/s) | at most 0.25 mV | SHA bench, schematic |
 | SHA switch stress and junctions | 58 to 190 mV above VDD and junctions forward-biased by 183 to 250 mV, worst in the first four cycles (37 to 66 mV and 54 to 96 mV after them); not met | at most VDD, none forward-biased | SHA bench, schematic |
-| Calibrated SNDR, model, 40 MS/s, 4096 points | 46.4 dB at ss_cold; 43.7 dB at ss_hot misses; 47.0 dB at tt (SFDR 66.8 dB) before the SHA change | at least 44 dB at the slow corners | model bench |
-| Model against transistors, stage gain | 2.25% (ss_cold) and 3.10% (ss_hot) at 40 MS/s miss; 0.32% to 0.76% at tt, the fast corners and 10 MS/s before the SHA change | at most 1% | model bench |
+| Calibrated SNDR, model, 40 MS/s, 4096 points | 47.2 dB at ss_cold and 45.2 dB at ss_hot; 47.0 dB at tt (SFDR 66.8 dB) before the SHA change | at least 44 dB at the slow corners | model bench |
+| Model against transistors, stage gain | 2.52% (ss_cold) and 2.67% (ss_hot) at 40 MS/s miss; 0.32% to 0.76% at tt, the fast corners and 10 MS/s before the SHA change | at most 1% | model bench |
 | Back end logic bench, reset test | 0 failures in 17 cases; 0 unknown outputs after reset | 0, 0 | Icarus, RTL around the model |
 | Back end through the OpenROAD flow, 25 ns | 0 violations, setup slack +2.70 ns, hold slack +0.111 ns (slow and fast corners, 5% derate) | no violation, no negative slack | stock flow, routed |
 
-The drawn stage is 189.3 um by 113.8 um (21,545 um2) and passes DRC and LVS. The note on crossed corners in `doc/` has each block's shortest bench at the crossings the specification's ranges allow (the schematic stage of the previous revision), and the drawn stage again at the eight crossings, last with stage 1 behind the SHA. The datasheet in `doc/` has the ports, the timing, the back end's registers, the results and the plots; the design review table and the design failure notes are in `doc/` too. The CI wall time is recorded in the design failure note on simulation time.
+The drawn stage is 195.4 um by 118.4 um (23,138 um2) and passes DRC and LVS. The note on crossed corners in `doc/` has each block's shortest bench at the crossings the specification's ranges allow (the schematic stage of the previous revision), and the drawn stage again at the eight crossings, last with S1 and S2 on the boosted line. The datasheet in `doc/` has the ports, the timing, the back end's registers, the results and the plots; the design review table and the design failure notes are in `doc/` too. The CI wall time is recorded in the design failure note on simulation time.
 
 ## Setting up and running
 
